@@ -1,0 +1,120 @@
+Design review
+=============
+
+This note restates in our own words the findings R1 to R13 from the findings table of the design review of the plan, and then the five cases of a second review of the plan. In Table 1 the id and severity are those of the review, the failing case gives the numbers that matter, the fix is the one the architecture plan now carries (sections Operation, The OTA, Verification, Faults and CI), and "covered by" names the test or run that holds the fix with its state in this release. A test that is not built yet is still named, and it stays in signoff/pending under the key given until its part is built.
+
+In this release we have built the bias block with its startup and operating-point benches, the layout primitives, and the cut_spacing and weak_startup faults. Any other test named below is pending unless its row says built.
+
+Findings of the design review
+-----------------------------
+
+.. list-table:: Table 1. Findings R1 to R13
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - critical
+     - With a1 = 0.5 the ideal loop's first-integrator state peaks at 1.37 Vref,diff at -6 dBFS and 1.59 Vref,diff at -3 dBFS, so each output would swing from 0.63 V to 2.67 V. At 3.0 V the PMOS driver keeps only 0.33 V, and clipping at 1.0 Vref,diff drops SNDR from 84 dB to 41 dB.
+     - a1 = 1/3 with Ci = 3 pF (12 units), and the second integrator rescaled so the bitstream is unchanged. The state then peaks at 0.91 Vref,diff, or 0.97 V to 2.33 V per side. The settling bench adds a step that starts at the swing edge.
+     - Model test of the state peak at -6 and -3 dBFS, not built yet, pending as ``unbuilt:part:model``. Edge step of the settling bench, not built yet, pending as ``unbuilt:bench:settling``. SNDR at the slow corner, not built yet, pending as ``unbuilt:bench:sndr``.
+   * - R2
+     - critical
+     - CI could not end within 60 minutes. A 46-device hv proxy of the loop without parasitics took 94 ms per clock cycle on one core, so the 8,704 cycles first planned cost about 14 minutes per corner before extraction adds nodes, and the bounce bench had no budget at all.
+     - CI records 4,096 cycles after 1,024 discarded. Bounce runs at tt only with 2,048-cycle records. A 512-cycle run is timed first and every bench gets a ``minutes`` bound. ``make sndr-long`` keeps 32,768 cycles.
+     - CI wall time measured on two cores and recorded in the README, built for this release's content. The sndr and bounce budgets are not built yet, pending as ``unbuilt:bench:sndr`` and ``unbuilt:bench:bounce``.
+   * - R3
+     - major
+     - The SNDR path biases the figure. A Hamming FIR cut at 8 kHz reads about 3 dB high and a short or flat one about 3 dB low. Decimating by the OSR folds the noise above 8 kHz into the band and caps the reading near 73 dB. The first-order OSR 100 case shows none of this.
+     - Decimate by 32 with a Hamming FIR of at least 511 taps, flat within 0.05 dB to 8 kHz and cut near 12 kHz. Discard at least the filter length, window the decimated record and count bins up to 8 kHz only. The path must agree within 1 dB with a 65,536-point direct FFT of an ideal second-order loop at OSR 128 (86.0 dB at -6 dBFS).
+     - DSP unit test on the ideal second-order loop and the first-order OSR 100 case, not built yet, pending as ``unbuilt:part:dsp``.
+   * - R4
+     - major
+     - trnoise sized from a low-frequency .noise density counts the switch noise as 4kT Ron instead of the aliased kT/C, which is about 240 times too low at Ron = 1 kOhm.
+     - Inject the switch noise as the sampled kT/Cs variance with one sample per clock, and the OTA noise as its sampled variance from .noise over its whole bandwidth, with a 1/f part.
+     - Noise bench against the model and the in-band floor of the sndr run, not built yet, pending as ``unbuilt:bench:noise`` and ``unbuilt:bench:sndr``.
+   * - R5
+     - major
+     - The corner PSRR row could not fail. A symmetric netlist without mismatch has no differential supply response, so the figure was a clamp or extraction residue. A supply stimulus that misses the cell also read 200 dB.
+     - One psrr row with 20 mismatch samples at each of the three corners (60 runs) and no clamp. A run is voided when the differential or common-mode supply response is exactly zero.
+     - The psrr row is locked in the specification (section BINDING ROWS). Its bench, with a case whose supply stimulus is disconnected and must void, is not built yet, pending as ``unbuilt:bench:psrr``.
+   * - R6
+     - major
+     - The common-mode loop cannot be probed at the outputs. The sense resistors and the error amplifier stay on the driver side of the break, so the measured CM loop gain never crosses 1, although this is the loop most likely to ring.
+     - ``ota`` brings out CMFB_OUT and CMFB_IN as two pins, joined in ``first_integrator``, and the CM probe breaks between them. The cm_phase_margin row (45 degrees) holds it.
+     - Loopgain bench at three corners and the CMFB_OUT and CMFB_IN pins of ``ota``, not built yet, pending as ``unbuilt:bench:loopgain`` and ``unbuilt:cell:ota``.
+   * - R7
+     - major
+     - The open-loop random pattern of the tracking bench drives the integrator past 1.5 V differential by cycle 4 (median), and 98 percent of patterns pass 3.3 V, so the comparison measures clipping and recovery.
+     - The deck closes a first-order loop so the decision follows the sign of an ideal state, and adds a few cycles held at the swing edge.
+     - Tracking bench with its closed first-order loop, not built yet, pending as ``unbuilt:bench:tracking``.
+   * - R8
+     - major
+     - The slow corner was hot. The constant-gm bias current goes as 1/(mu R^2), so ss, 85 C, wcs draws 1.08 times tt while ss, -40 C, wcs draws 0.57 times. The cold case settles in about 155 to 166 ns against 117 ns, the halved-tail fault escapes at the hot corner, and the cold-threshold headroom case never reaches CI.
+     - slow is ss, 3.0 V, -40 C, wcs and fast is ff, 3.6 V, 85 C, bcs. The other crossings run once outside CI by ``make crossings``, and a failing case becomes a row or is listed.
+     - The corners of the specification (section CORNERS), built and used now by the startup and bias operating-point benches. The crossings run, not built yet, pending as ``unbuilt:part:crossings``.
+   * - R9
+     - major
+     - The planned faults never reached the simulated netlists. Extraction reads the built GDS, and without a build step the fault copy kept the unpatched layout, so the Miller and tail faults passed. Patching the netlist alone makes LVS and extraction crash, and a crash is no catch.
+     - One sizing table read by both generators. Each fault rebuilds the views it touches, and a layout-only fault patches the layout generator.
+     - Signoff faults with a build step. cut_spacing and weak_startup are built, and each rebuilds the GDS and netlists in its fault copy. The Miller and tail faults are not built yet, pending as ``unbuilt:fault:miller_cap_halved`` and ``unbuilt:fault:tail_mirror_halved``.
+   * - R10
+     - major
+     - The second-pole budget left out the first-stage node. With C1 = 0.2 to 0.25 pF the second pole falls from 34 MHz to about 25 MHz and the phase margin to 59 to 61 degrees before the switch network is added.
+     - gm2 of about 400 uS (50 uA per side) and an rppd nulling resistor Rz of about (1 + (CL + C1)/Cc)/gm2, which tracks the bias resistor over the corners.
+     - Loopgain bench at three corners and the miller_cap_halved fault, not built yet, pending as ``unbuilt:bench:loopgain`` and ``unbuilt:fault:miller_cap_halved``.
+   * - R11
+     - major
+     - tail_mirror_halved could survive. With the kit's corner values the hot slow corner settles in about 121 ns, and the halved tail gives 172 to 201 ns over the corners, on the 200 ns limit at one and passing at two.
+     - Size from the kit's corner values and run the cold slow corner of R8, where the halved tail is predicted at about 267 ns. If the fault still survives it is listed as a miss, and the design is not weakened to catch it.
+     - tail_mirror_halved fault with its figure recorded per corner, not built yet, pending as ``unbuilt:fault:tail_mirror_halved``. The 121 ns, 172 to 201 ns and 267 ns figures are the review's predictions, not our runs.
+   * - R12
+     - minor
+     - The flicker estimate and the proof compared different bands. From 250 Hz the input pair gives 9.0e-11 V2 and from 1 Hz 2.4e-10 V2, so a model integrated from 1 Hz fails against a transient for that reason alone.
+     - All three comparisons use the first in-band FFT bin as the lower edge. The product's noise from its true lower band edge is budgeted apart.
+     - noise_model row and the in-band floor of the sndr run, not built yet, pending as ``unbuilt:bench:noise`` and ``unbuilt:bench:sndr``.
+   * - R13
+     - minor
+     - The budget took 88 dB for quantization, but the ideal 1-bit second-order loop at OSR 128 gives 86.0 dB at -6 dBFS over 65,536 points and about 85 dB in shorter records, so the total was about 82 dB rather than 84 dB.
+     - Budget corrected to 81.8 dB with a1 = 1/3, which leaves about 4 dB to the 78 dB row. CI measures at -6 dBFS, where the ideal loop peaks.
+     - DSP unit test of the ideal loop and the sndr row, not built yet, pending as ``unbuilt:part:dsp`` and ``unbuilt:bench:sndr``.
+
+Cases of the second review
+--------------------------
+
+Case 1 is handled in this release. Cases 2 to 5 belong to parts that are not built yet, so each rule is written into the description of the pending row of that part. Nothing in cases 2 to 5 has been simulated yet.
+
+.. list-table:: Table 2. Cases of the second review
+   :header-rows: 1
+   :widths: 5 35 40 20
+
+   * - case
+     - where it bites
+     - what we did
+     - state
+   * - 1
+     - The startup row of the specification (section BINDING ROWS). If the start-up device is too weak at the slow corner, the core stays at zero current, the "final value" is leakage and start_time_us reads near 0, so the row passes a core that never starts.
+     - The startup bench takes its reference current from an operating point solved with the core forced into conduction by a .nodeset on the core nodes. The ramped core current at the end of each ramp must lie within 2 percent of that reference. If it does not, the bench prints no start_time_us and the row, left without a value, fails. The weak_startup fault makes the start-up device too weak and must fail the startup row.
+     - built
+   * - 2
+     - The sndr row. The test tone has no set frequency. With the 500 Hz bins of a 4096-cycle record and bins counted up to 8 kHz, a 3.5 kHz tone puts HD3 at 10.5 kHz, outside the count.
+     - Every SNDR run uses a 1.5 kHz tone (bin 3), so HD3 at 4.5 kHz and HD5 at 7.5 kHz are counted.
+     - not built yet, pending as ``unbuilt:bench:sndr``
+   * - 3
+     - The polarity of D is not defined, so the cell and the latch of the sndr bench can disagree on the sign of the feedback.
+     - D high connects the INP half of Cs to REFP and the INN half to REFN, so Vdac = +1.5 V. The sndr latch sets D high for a positive second-integrator output.
+     - not built yet, pending as ``unbuilt:cell:first_integrator`` (D polarity) and ``unbuilt:bench:sndr`` (latch)
+   * - 4
+     - The settling and SNDR benches leave out the next-stage load. The OTA sees about 1.1 pF instead of 1.6 pF and its second pole sits near 40 MHz instead of 29 MHz, so the benches see a faster amplifier than the modulator has.
+     - At least 0.5 pF per side on OUTP and OUTN in the settling, sndr, bounce and tracking benches.
+     - not built yet, pending as ``unbuilt:bench:settling``, ``unbuilt:bench:sndr``, ``unbuilt:bench:bounce`` and ``unbuilt:bench:tracking``
+   * - 5
+     - The bounce_noise_rise row of the specification (section STRETCH ROWS). A bounce synchronous with the clock aliases to DC and passes the row whatever the coupling.
+     - The 50 mV bounce is defined with a component at fs + 7 kHz, which aliases into the band clear of the 1.5 kHz tone and its harmonics. 7 kHz is bin 14 of a 4096-cycle record, one bin from HD5 at 7.5 kHz, so the bounce bench counts the rise over the whole band rather than at one bin.
+     - not built yet, pending as ``unbuilt:bench:bounce``
+
+The architecture plan (section Verification) gives the bounce bench 2048-cycle records. Their bins are 1 kHz wide, so 1.5 kHz falls between bins there, and the pending bounce row has to settle its record length together with the tone.

@@ -1,0 +1,118 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+STAND_IN = ROOT / "tests" / "cases" / "bias_stand_in.spice"
+KIT = "ihp-sg13g2"
+VDD = 3.3
+TEMP = 27
+
+# Stand-in settings of a healthy cell, each in the units of tests/cases/bias_stand_in.spice
+HEALTHY = {
+    "core_v": 0.1,
+    "leakage": 0.01,
+    "start_supply": 0.9 * VDD,
+    "settle_us": 10.0,
+    "residual": 0.0,
+    "residual_from": 0.0,
+    "residual_until": 0.0,
+    "core_supply_min": 1.0,
+    "tail_error": 0.0,
+    "load_error": 0.0,
+    "cmfb_error": 0.0,
+    "pload_error": 0.0,
+    "tail_supply_min": 1.0,
+    "pload_supply_min": 1.0,
+    "tail_top": 3.0,
+    "pload_bottom": 0.2,
+}
+
+FIGURE = re.compile(r"^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*(.*?)[ \t]*$", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def kit_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    if not (Path(root) / KIT).is_dir():
+        raise BenchError(f"PDK_ROOT holds no {KIT}: {root}")
+    return Path(root)
+
+
+def deck(name: str) -> str:
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    return re.sub(r"\$ROOT\b|\$\{ROOT\}", lambda _: str(ROOT), text)
+
+
+def header(params: dict) -> str:
+    models = kit_root() / KIT / "libs.tech" / "ngspice" / "models"
+    lines = [f".lib {models}/cornerRES.lib res_typ", f".temp {TEMP}", f".param vdd={VDD}"]
+    lines += [f".param {name}={value:.9g}" for name, value in params.items()]
+    lines.append(f".include {STAND_IN}")
+    return "\n".join(lines) + "\n"
+
+
+def figures(output: str) -> dict:
+    """Every 'name = value' line, the value kept as printed."""
+    found = {}
+    for name, value in FIGURE.findall(output):
+        found.setdefault(name.lower(), []).append(value)
+    return found
+
+
+def figure(output: str, name: str) -> float:
+    values = figures(output).get(name.lower())
+    if not values:
+        raise BenchError(f"no line '{name} = ...' in the output")
+    if len(values) > 1:
+        raise BenchError(f"{name} is printed {len(values)} times: {values}")
+    try:
+        number = float(values[0].split()[0])
+    except (ValueError, IndexError):
+        raise BenchError(f"{name} = '{values[0]}' is no number") from None
+    if not math.isfinite(number):
+        raise BenchError(f"{name} = {values[0]}")
+    return number
+
+
+@dataclass
+class Run:
+    output: str
+    returncode: int
+
+    def figure(self, name: str) -> float:
+        return figure(self.output, name)
+
+    def prints(self, name: str) -> bool:
+        return name.lower() in figures(self.output)
+
+    def errors(self) -> list:
+        return [line.strip() for line in self.output.splitlines() if re.match(r"\s*error\b", line, re.I)]
+
+
+def run(text: str, params: dict, folder: Path) -> Run:
+    """Run a deck as sign-off does, with the stand-in as the cell and params setting its behaviour."""
+    if unknown := set(params) - set(HEALTHY):
+        raise BenchError(f"the stand-in has no param {sorted(unknown)}")
+    kit = kit_root()
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise BenchError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    title, _, body = text.partition("\n")
+    (folder / "deck.sp").write_text(title + "\n" + header(HEALTHY | params) + body)
+    shutil.copy(kit / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    environment = os.environ | {"PDK_ROOT": str(kit), "PDK": KIT}
+    done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    (folder / "output.txt").write_text(output)
+    return Run(output, done.returncode)

@@ -1,0 +1,128 @@
+import pytest
+
+import benchkit
+from benchkit import VDD
+
+RAMPS_US = {"fast": 1.0, "slow": 100.0}
+LIMIT_US = 10.0
+
+
+def start(folder, text=None, **params):
+    return benchkit.run(text or benchkit.deck("startup"), params, folder)
+
+
+def after_supply(fraction, settle_us):
+    """Settle time of each ramp after VDD passes 90 percent, for a start armed at fraction of VDD."""
+    return {name: settle_us + (fraction - 0.9) * ramp_us for name, ramp_us in RAMPS_US.items()}
+
+
+# HARNESS
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(benchkit.BenchError, match="PDK_ROOT"):
+        start(tmp_path)
+
+
+def test_wrong_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(benchkit.BenchError, match="nokit"):
+        start(tmp_path)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(benchkit.BenchError, match="ngspice"):
+        start(tmp_path)
+
+
+def test_unknown_stand_in_param_fails(tmp_path):
+    with pytest.raises(benchkit.BenchError, match="settle_time"):
+        start(tmp_path, settle_time=1.0)
+
+
+# START TIME AGAINST THE ROW
+@pytest.mark.parametrize("settle_us", [10.5, 9.5])
+def test_start_time_reads_the_settle_delay(tmp_path, settle_us):
+    run = start(tmp_path, settle_us=settle_us)
+    assert run.figure("settle_fast_us") == pytest.approx(0.9 * RAMPS_US["fast"] + settle_us, abs=0.2)
+    assert run.figure("settle_slow_us") == pytest.approx(0.9 * RAMPS_US["slow"] + settle_us, abs=0.2)
+    assert run.figure("start_time_us") == pytest.approx(settle_us, abs=0.2)
+    assert (run.figure("start_time_us") > LIMIT_US) == (settle_us > LIMIT_US)
+    assert not run.prints("startup_dead")
+
+
+# WORSE OF THE TWO RAMPS
+# A start armed below 90 percent of VDD makes the fast ramp the worse one, armed above it the slow one
+@pytest.mark.parametrize("fraction, settle_us, worse", [(0.85, 8.0, "fast"), (0.95, 3.0, "slow")])
+def test_start_time_is_the_worse_ramp(tmp_path, fraction, settle_us, worse):
+    expected = after_supply(fraction, settle_us)
+    assert max(expected, key=expected.get) == worse
+    run = start(tmp_path, start_supply=fraction * VDD, settle_us=settle_us)
+    assert run.figure("start_time_us") == pytest.approx(expected[worse], abs=0.2)
+
+
+def test_core_settled_before_the_supply_reads_zero(tmp_path):
+    expected = after_supply(0.5, 0.1)
+    assert max(expected.values()) < 0
+    run = start(tmp_path, start_supply=0.5 * VDD, settle_us=0.1)
+    assert run.figure("settle_fast_us") < 0.9 * RAMPS_US["fast"]
+    assert run.figure("settle_slow_us") < 0.9 * RAMPS_US["slow"]
+    assert run.figure("start_time_us") == 0
+
+
+# CORES THAT DO NOT REACH THE REFERENCE
+def test_dead_core_prints_no_start_time(tmp_path):
+    # Keep both ramps at leakage with a settle delay past the 160 us run, while the reference runs
+    run = start(tmp_path, settle_us=1000.0)
+    assert run.figure("end_error_fast_pct") == pytest.approx(99, abs=0.1)
+    assert run.figure("end_error_slow_pct") == pytest.approx(99, abs=0.1)
+    assert run.figure("startup_dead") == 1
+    assert not run.prints("start_time_us")
+
+
+@pytest.mark.parametrize("residual, dead", [(0.025, True), (0.015, False)])
+def test_end_error_against_the_band(tmp_path, residual, dead):
+    run = start(tmp_path, settle_us=5.0, residual=residual, residual_until=1000.0)
+    assert run.figure("end_error_fast_pct") == pytest.approx(100 * residual, abs=0.05)
+    assert run.figure("end_error_slow_pct") == pytest.approx(100 * residual, abs=0.05)
+    assert run.prints("startup_dead") == dead
+    if dead:
+        assert not run.prints("start_time_us")
+    else:
+        assert run.figure("start_time_us") == pytest.approx(5.0, abs=0.2)
+
+
+# The fast ramp started 89 us before the slow one, so a window of 100 to 1000 us after the start
+# holds the end of the fast ramp only, and one of 0 to 100 us the end of the slow ramp only
+@pytest.mark.parametrize("window, off", [((100.0, 1000.0), "fast"), ((0.0, 100.0), "slow")])
+def test_one_ramp_off_the_band_is_dead(tmp_path, window, off):
+    run = start(tmp_path, settle_us=5.0, residual=0.025, residual_from=window[0], residual_until=window[1])
+    on = "slow" if off == "fast" else "fast"
+    assert run.figure(f"end_error_{off}_pct") == pytest.approx(2.5, abs=0.05)
+    assert run.figure(f"end_error_{on}_pct") < 0.1
+    assert run.figure("startup_dead") == 1
+    assert not run.prints("start_time_us")
+
+
+# BROKEN INPUT
+def test_missing_include_reports_an_error(tmp_path):
+    text = benchkit.deck("startup")
+    broken = text.replace("netlist/bias_bench.spice", "netlist/no_such_bench.spice")
+    assert broken != text
+    run = start(tmp_path, broken)
+    assert any("no_such_bench" in line for line in run.errors())
+    assert not run.prints("start_time_us")
+    with pytest.raises(benchkit.BenchError):
+        run.figure("start_time_us")
+
+
+# KNOWN MISSES
+# Asserts the deck's present wrong reading. A cell that never conducts leaves the reference at
+# leakage too, since .nodeset only seeds Newton, so both ramps match it and read 0 us where
+# startup_dead = 1 is due. The deck sets no floor on the reference current.
+def test_known_miss_cell_that_never_conducts_reads_zero(tmp_path):
+    # Place the settle delay past the timer's 10 kV ceiling, so the reference never runs either
+    run = start(tmp_path, settle_us=1e5)
+    assert run.figure("core_current_ua") < 0.1
+    assert run.figure("start_time_us") == 0
+    assert not run.prints("startup_dead")

@@ -1,0 +1,40 @@
+# orchardcells
+
+orchardcells holds the first switched-capacitor integrator of a 3.3 V second-order 1-bit delta-sigma sensor front end on IHP SG13G2 (fs 2.048 MHz, OSR 128, Cs 1 pF). We build it from a reusable library of layout primitives and sign it off over corners, mismatch and extraction. This release carries the layout primitives and the bias block (`bias`), a cascoded constant-gm reference with start-up and mirrored distribution. The other cells of `first_integrator` are listed in signoff/pending until they are built.
+
+## Set-up
+
+| command | what it does |
+|---|---|
+| `make` | builds every view from source into build/ (netlists from the Hdl21 generators, GDS from the klayout.db generators) |
+| `make test` | runs the unit tests, the build and `signoff run signoff/first_integrator.toml` whole, then prints signoff/pending |
+
+`make test` is the test command. `make venv` makes the project venv (.venv) from requirements.txt, and `make netlists` rewrites the committed netlists in netlist/ after a change of a generator or of a sizing table. The Makefile sets PDK=ihp-sg13g2, and PDK_ROOT must point at the kit folder.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off: the kit's DRC, LVS by Magic and netgen, extraction, the benches at the specification's corners, faults and committed views |
+| ngspice | the benches, with one thread a run |
+| KLayout | the kit's DRC deck and the PCells of SG13_dev, through the venv's klayout module |
+| Magic, netgen | extraction and LVS inside signoff |
+| OpenVAF | the Verilog-A integrator model of a later release |
+| Python 3.11 | the venv with ihp-hdl21, klayout, numpy, scipy, sympy, matplotlib, pytest and psutil |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which is the case while parts of the plan are unbuilt.
+
+## Layout
+
+| path | contents |
+|---|---|
+| orchardcells/sizing | the sizing tables that the schematic and the layout generators both read |
+| orchardcells/schematic | Hdl21 generators that write netlist/ |
+| orchardcells/layout | the kit loader, rules, via stacks, routing, guard rings and device-group primitives |
+| orchardcells/blocks | block layouts built from the primitives |
+| benches | ngspice decks run by signoff |
+| signoff | the configuration, the locked limits copy and the list of open items |
+| tests, tests/cases, tests/faults | unit tests, our own test inputs, deliberate test bugs |
+| doc | design notes and the design review table |
+
+The locked limits file signoff/first_integrator.limits.toml is a copy of the specification and is never edited here.
