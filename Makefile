@@ -2,31 +2,28 @@ export PDK := ihp-sg13g2
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := signoff/first_integrator.toml
-SIZING := $(wildcard orchardcells/sizing/*.toml)
-SOURCES := $(shell find orchardcells -name '*.py')
 
-.PHONY: all netlists gds test unit signoff pending venv clean
-
-all: build/netlist/bias.spice build/gds/bias.gds
+.PHONY: all views gds netlists test unit signoff pending venv clean
 
 # VIEWS
-build/netlist/bias.spice: $(SOURCES) $(SIZING) | $(VENV)
+# The generators take about a second, so every call rebuilds rather than trusting copied timestamps
+all: views
+
+views: gds
 	$(PYTHON) -m orchardcells.schematic.bias build/netlist
 
-build/gds/bias.gds: $(SOURCES) $(SIZING) | $(VENV)
-	$(PYTHON) -m orchardcells.blocks.bias $@
+gds: | $(PYTHON)
+	$(PYTHON) -m orchardcells.blocks.bias build/gds/bias.gds
 
-gds: build/gds/bias.gds
-
-# Rewrite the committed netlists from the generators, for a sizing change and for faults
-netlists: | $(VENV)
+# Rewrite the committed netlists from the generators, after a sizing change and in fault copies
+netlists: | $(PYTHON)
 	$(PYTHON) -m orchardcells.schematic.bias netlist
 
 # TESTS
-unit: | $(VENV)
+unit: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: views
 	signoff run $(SIGNOFF)
 
 pending:
@@ -36,12 +33,11 @@ pending:
 test: unit signoff pending
 
 # ENVIRONMENT
-$(VENV): requirements.txt
+$(PYTHON):
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
-	touch $(VENV)
 
-venv: $(VENV)
+venv: | $(PYTHON)
 
 clean:
 	rm -rf build

@@ -64,7 +64,8 @@ echo settle_fast_us = $&settle_fast_us
 echo settle_slow_us = $&settle_slow_us
 
 * START TIME, ONLY FOR A CORE THAT REACHED THE REFERENCE
-if end_error_fast_pct < 2 & end_error_slow_pct < 2
+* A reference under 1 uA means the forced operating point found no running state either
+if core_current_ua > 1 & end_error_fast_pct < 2 & end_error_slow_pct < 2
   let start_time_us = max(settled_fast - cross_fast, settled_slow - cross_slow) * 1e6
   if start_time_us < 0
     let start_time_us = 0

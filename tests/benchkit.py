@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,7 +18,8 @@ HEALTHY = {
     "core_v": 0.1,
     "leakage": 0.01,
     "start_supply": 0.9 * VDD,
-    "settle_us": 10.0,
+    "settle_us": 5.0,
+    "approach_us": 0.01,
     "residual": 0.0,
     "residual_from": 0.0,
     "residual_until": 0.0,
@@ -32,6 +34,11 @@ HEALTHY = {
     "pload_bottom": 0.2,
 }
 
+# Kit rppd at res_typ: the drawn width grows by 12 nm, and each end adds a 35 ohm um head
+SHEET_OHMS = 260.0
+WIDTH_GROWTH_UM = 0.012
+HEAD_OHM_UM = 35.0
+
 FIGURE = re.compile(r"^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*(.*?)[ \t]*$", re.M)
 
 
@@ -39,6 +46,7 @@ class BenchError(RuntimeError):
     pass
 
 
+# KIT AND DECKS
 def kit_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -46,6 +54,13 @@ def kit_root() -> Path:
     if not (Path(root) / KIT).is_dir():
         raise BenchError(f"PDK_ROOT holds no {KIT}: {root}")
     return Path(root)
+
+
+def replica_ohms() -> float:
+    """Core resistor by hand, from the sizing table and the kit's sheet and head resistance."""
+    resistor = tomllib.loads((ROOT / "orchardcells" / "sizing" / "bias.toml").read_text())["resistor"]
+    body = SHEET_OHMS * resistor["segment_l"] / (resistor["w"] + WIDTH_GROWTH_UM)
+    return resistor["segments"] * (body + 2 * HEAD_OHM_UM / resistor["w"])
 
 
 def deck(name: str) -> str:
@@ -61,6 +76,7 @@ def header(params: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+# OUTPUT
 def figures(output: str) -> dict:
     """Every 'name = value' line, the value kept as printed."""
     found = {}
@@ -84,6 +100,7 @@ def figure(output: str, name: str) -> float:
     return number
 
 
+# RUN
 @dataclass
 class Run:
     output: str

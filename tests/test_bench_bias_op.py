@@ -1,5 +1,3 @@
-import tomllib
-
 import pytest
 
 import benchkit
@@ -15,46 +13,33 @@ CORE_MAX_UA = 8.0
 MIRROR_LIMIT_PCT = 3.0
 HEADROOM_LIMIT_V = 0.5
 
-# Kit rppd at res_typ: the drawn width grows by 12 nm, and each end adds a 35 ohm um head
-SHEET_OHMS = 260.0
-WIDTH_GROWTH_UM = 0.012
-HEAD_OHM_UM = 35.0
-
 
 def operate(folder, text=None, **params):
     return benchkit.run(text or benchkit.deck("bias_op"), BASE | params, folder)
 
 
-def replica_ohms() -> float:
-    resistor = tomllib.loads((ROOT / "orchardcells" / "sizing" / "bias.toml").read_text())["resistor"]
-    body = SHEET_OHMS * resistor["segment_l"] / (resistor["w"] + WIDTH_GROWTH_UM)
-    return resistor["segments"] * (body + 2 * HEAD_OHM_UM / resistor["w"])
-
-
-@pytest.fixture(scope="module")
-def healthy(tmp_path_factory):
-    return operate(tmp_path_factory.mktemp("healthy"))
-
-
 # HAND CALCULATION
 @pytest.mark.parametrize("core_v", [0.06, 0.1, 0.175])
 def test_core_current_by_hand(tmp_path, core_v):
-    expected_ua = core_v / replica_ohms() * 1e6
+    expected_ua = core_v / benchkit.replica_ohms() * 1e6
     run = operate(tmp_path, core_v=core_v)
     assert run.figure("core_current_ua") == pytest.approx(expected_ua, rel=0.01)
     assert (CORE_MIN_UA <= run.figure("core_current_ua") <= CORE_MAX_UA) == (CORE_MIN_UA <= expected_ua <= CORE_MAX_UA)
 
 
-def test_output_currents_by_hand(healthy):
-    core = healthy.figure("core_current_ua")
+def test_output_currents_by_hand(tmp_path):
+    run = operate(tmp_path)
+    assert run.returncode == 0 and not run.errors()
+    core = run.figure("core_current_ua")
     for name, ratio in RATIOS.items():
-        assert healthy.figure(f"{name}_ua") == pytest.approx(ratio * core, rel=1e-3), name
+        assert run.figure(f"{name}_ua") == pytest.approx(ratio * core, rel=1e-3), name
+    assert run.figure("mirror_error_pct") == pytest.approx(0, abs=0.01)
     # Both core branches and the three sourced outputs draw from VDD, pload sinks into its load
     sourced = RATIOS["tail"] + RATIOS["load"] + RATIOS["cmfb"]
-    assert healthy.figure("supply_ua") == pytest.approx((2 + sourced) * core, rel=1e-3)
-    assert healthy.figure("vcn_v") == pytest.approx(1.5, abs=1e-3)
-    assert healthy.figure("vcp_v") == pytest.approx(VDD - 1.5, abs=1e-3)
-    assert healthy.figure("mirror_error_pct") == pytest.approx(0, abs=0.01)
+    assert run.figure("supply_ua") == pytest.approx((2 + sourced) * core, rel=1e-3)
+    # cascode gates
+    assert run.figure("vcn_v") == pytest.approx(1.5, abs=1e-3)
+    assert run.figure("vcp_v") == pytest.approx(VDD - 1.5, abs=1e-3)
 
 
 # WORST MIRROR OUTPUT
@@ -81,6 +66,10 @@ def test_mirror_error_is_the_worst_output(tmp_path, errors):
 ], ids=["tail", "pload", "core"])
 def test_supply_headroom_is_the_least_drop(tmp_path, drops):
     run = operate(tmp_path, **{f"{name}_supply_min": VDD - drop for name, drop in drops.items()})
+    # Both outputs mirror the core, so each falls at the first of its own knee and the core's
+    assert run.figure("core_drop") == pytest.approx(drops["core"], abs=0.01)
+    for name in ("tail", "pload"):
+        assert run.figure(f"{name}_drop") == pytest.approx(min(drops[name], drops["core"]), abs=0.01), name
     least = min(drops.values())
     assert run.figure("headroom_supply_v") == pytest.approx(least, abs=0.01)
     assert (run.figure("headroom_supply_v") >= HEADROOM_LIMIT_V) == (least >= HEADROOM_LIMIT_V)
@@ -107,12 +96,16 @@ def test_dead_tail_output_reads_full_error(tmp_path):
 
 
 def test_missing_ratio_prints_no_mirror_error(tmp_path):
+    # bench netlist without the tail ratio
     bench = (ROOT / "netlist" / "bias_bench.spice").read_text()
     stripped = "\n".join(line for line in bench.splitlines() if "tail_ratio" not in line)
     assert stripped != bench
     (tmp_path / "bias_bench.spice").write_text(stripped)
-    text = benchkit.deck("bias_op").replace(str(ROOT / "netlist" / "bias_bench.spice"), str(tmp_path / "bias_bench.spice"))
-    run = operate(tmp_path / "run", text)
+    # deck pointed at it
+    text = benchkit.deck("bias_op")
+    moved = text.replace(str(ROOT / "netlist" / "bias_bench.spice"), str(tmp_path / "bias_bench.spice"))
+    assert moved != text
+    run = operate(tmp_path / "run", moved)
     assert run.errors()
     with pytest.raises(benchkit.BenchError):
         run.figure("mirror_error_pct")

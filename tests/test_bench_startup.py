@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 import benchkit
@@ -5,6 +7,8 @@ from benchkit import VDD
 
 RAMPS_US = {"fast": 1.0, "slow": 100.0}
 LIMIT_US = 10.0
+# The stand-in's default 10 ns approach enters the 2 percent band about 30 ns after its step
+STEP_LAG_US = 0.03
 
 
 def start(folder, text=None, **params):
@@ -44,6 +48,8 @@ def test_unknown_stand_in_param_fails(tmp_path):
 @pytest.mark.parametrize("settle_us", [10.5, 9.5])
 def test_start_time_reads_the_settle_delay(tmp_path, settle_us):
     run = start(tmp_path, settle_us=settle_us)
+    core_ua = benchkit.HEALTHY["core_v"] / benchkit.replica_ohms() * 1e6
+    assert run.figure("core_current_ua") == pytest.approx(core_ua, rel=0.01)
     assert run.figure("settle_fast_us") == pytest.approx(0.9 * RAMPS_US["fast"] + settle_us, abs=0.2)
     assert run.figure("settle_slow_us") == pytest.approx(0.9 * RAMPS_US["slow"] + settle_us, abs=0.2)
     assert run.figure("start_time_us") == pytest.approx(settle_us, abs=0.2)
@@ -52,13 +58,15 @@ def test_start_time_reads_the_settle_delay(tmp_path, settle_us):
 
 
 # WORSE OF THE TWO RAMPS
-# A start armed below 90 percent of VDD makes the fast ramp the worse one, armed above it the slow one
+# A start armed below 90 percent of VDD makes the fast ramp the worse one, armed above it the slow
+# one. The tight tolerance holds the fast ramp's 90 percent point, which moves its reading 0.1 us
+# for 10 percent of VDD.
 @pytest.mark.parametrize("fraction, settle_us, worse", [(0.85, 8.0, "fast"), (0.95, 3.0, "slow")])
 def test_start_time_is_the_worse_ramp(tmp_path, fraction, settle_us, worse):
     expected = after_supply(fraction, settle_us)
     assert max(expected, key=expected.get) == worse
     run = start(tmp_path, start_supply=fraction * VDD, settle_us=settle_us)
-    assert run.figure("start_time_us") == pytest.approx(expected[worse], abs=0.2)
+    assert run.figure("start_time_us") == pytest.approx(expected[worse] + STEP_LAG_US, abs=0.03)
 
 
 def test_core_settled_before_the_supply_reads_zero(tmp_path):
@@ -68,6 +76,23 @@ def test_core_settled_before_the_supply_reads_zero(tmp_path):
     assert run.figure("settle_fast_us") < 0.9 * RAMPS_US["fast"]
     assert run.figure("settle_slow_us") < 0.9 * RAMPS_US["slow"]
     assert run.figure("start_time_us") == 0
+
+
+# BAND AROUND THE REFERENCE
+def test_start_time_takes_the_last_exit(tmp_path):
+    # in at 3 us, out from 5 to 8 us
+    run = start(tmp_path, settle_us=3.0, residual=0.03, residual_from=5.0, residual_until=8.0)
+    for name, ramp_us in RAMPS_US.items():
+        assert run.figure(f"settle_{name}_us") == pytest.approx(0.9 * ramp_us + 8.0 + STEP_LAG_US, abs=0.2), name
+    assert run.figure("start_time_us") == pytest.approx(8.0 + STEP_LAG_US, abs=0.2)
+
+
+def test_band_is_two_percent_of_the_reference(tmp_path):
+    # A 1 us approach enters 2 percent ln(50) us after its step, 0.4 us after 3 and 0.7 us before 1 percent
+    run = start(tmp_path, settle_us=4.0, approach_us=1.0)
+    for name, ramp_us in RAMPS_US.items():
+        assert run.figure(f"settle_{name}_us") == pytest.approx(0.9 * ramp_us + 4.0 + math.log(50), abs=0.2), name
+    assert run.figure("start_time_us") == pytest.approx(4.0 + math.log(50), abs=0.2)
 
 
 # CORES THAT DO NOT REACH THE REFERENCE
@@ -110,6 +135,7 @@ def test_missing_include_reports_an_error(tmp_path):
     broken = text.replace("netlist/bias_bench.spice", "netlist/no_such_bench.spice")
     assert broken != text
     run = start(tmp_path, broken)
+    assert run.returncode != 0
     assert any("no_such_bench" in line for line in run.errors())
     assert not run.prints("start_time_us")
     with pytest.raises(benchkit.BenchError):
@@ -120,9 +146,17 @@ def test_missing_include_reports_an_error(tmp_path):
 # Asserts the deck's present wrong reading. A cell that never conducts leaves the reference at
 # leakage too, since .nodeset only seeds Newton, so both ramps match it and read 0 us where
 # startup_dead = 1 is due. The deck sets no floor on the reference current.
-def test_known_miss_cell_that_never_conducts_reads_zero(tmp_path):
+def test_cell_that_never_conducts_is_dead(tmp_path):
     # Place the settle delay past the timer's 10 kV ceiling, so the reference never runs either
     run = start(tmp_path, settle_us=1e5)
     assert run.figure("core_current_ua") < 0.1
-    assert run.figure("start_time_us") == 0
-    assert not run.prints("startup_dead")
+    assert not run.prints("start_time_us")
+    assert run.figure("startup_dead") == 1
+
+
+@pytest.mark.parametrize("current_ua, running", [(0.9, False), (1.1, True)])
+def test_reference_floor_of_one_microamp(tmp_path, current_ua, running):
+    run = start(tmp_path, core_v=current_ua * 1e-6 * benchkit.replica_ohms(), settle_us=1)
+    assert run.figure("core_current_ua") == pytest.approx(current_ua, rel=0.01)
+    assert run.prints("start_time_us") is running
+    assert run.prints("startup_dead") is not running

@@ -4,15 +4,16 @@
 * core_v            v(nr) of the running core, V
 * leakage           core level before the start, fraction of core_v
 * start_supply      VDD at which the start timer begins, V
-* settle_us         time from the timer's start to the running core, us
+* settle_us         time from the timer's start to the step of the core, us
+* approach_us       time constant of the core's approach after the step, us
 * residual          shortfall of the running core, fraction of core_v
 * residual_from     start of the shortfall on the timer, us
 * residual_until    end of the shortfall on the timer, us
-* core_supply_min   VDD below which the core falls, V
-* tail_supply_min   VDD below which the tail output falls, V
-* pload_supply_min  VDD below which the pload output falls, V
-* tail_top          ITAIL voltage above which the tail output falls, V
-* pload_bottom      IPLOAD voltage below which the pload output falls, V
+* core_supply_min   VDD at which the core has fallen by 1 percent, V
+* tail_supply_min   VDD at which the tail output has fallen by 1 percent, V
+* pload_supply_min  VDD at which the pload output has fallen by 1 percent, V
+* tail_top          ITAIL voltage at which the tail output has fallen by 1 percent, V
+* pload_bottom      IPLOAD voltage at which the pload output has fallen by 1 percent, V
 * tail_error        shortfall of each output against its unit ratio, fraction
 * load_error
 * cmfb_error
@@ -20,8 +21,9 @@
 
 .subckt bias VDD VSS ITAIL ILOAD ICMFB IPLOAD VCN VCP
 
-* held() is 1 for a margin of 0 V or more and falls linearly to 0 over the next 100 mV
-.func held(margin) {max(0, min(1, 1 + margin / 0.1))}
+* held() is 0.99 at a margin of 0 V, 1 from 50 mV up, and falls by 20 percent per volt below.
+* The gentle slope moves the reading by 50 mV for each percent of a bench's threshold.
+.func held(margin) {max(0, min(1, 0.99 + margin / 5))}
 
 * START TIMER
 * elapsed rises 1 V per us once VDD passes start_supply. In an operating point with the supply
@@ -36,7 +38,7 @@ relapsed elapsed VSS 10g
 bstate state VSS V = core_v * held(v(VDD, VSS) - core_supply_min) * (leakage + u(v(elapsed, VSS) - settle_us)
 + * (1 - residual * u(v(elapsed, VSS) - residual_from) * u(residual_until - v(elapsed, VSS)) - leakage))
 rstate state smooth 1k
-cstate smooth VSS 10p
+cstate smooth VSS {approach_us * 1e-9}
 
 * CORE BRANCH
 * The core resistor is the deck's own replica subcircuit, so the outputs mirror the very current

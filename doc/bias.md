@@ -1,0 +1,75 @@
+# Bias block
+
+`bias` is a cascoded beta multiplier with an rppd core resistor. The core current goes as 1/R, so the gm of the OTA devices it feeds tracks 1/R over process. It runs from VDD alone and hands out reference currents and cascode gate voltages to the OTA. Sizes live in orchardcells/sizing/bias.toml, which the Hdl21 generator (orchardcells/schematic/bias.py) and the klayout.db generator (orchardcells/blocks/bias.py) both read.
+
+## Circuit
+
+- The core has two branches. The left one carries 2 NMOS units whose gate NG is taken from the drain of their cascode (a wide-swing diode). The right one carries 8 NMOS units (K = 4) with their sources on the core resistor at NR. A PMOS mirror of 2 units on each side closes the loop, and its gate PG is the drain of the right branch's PMOS cascode.
+- The resistor is 8 straight rppd segments of 1 x 10 um in series, about 21.1 kOhm at typical.
+- All mirror and cascode devices come in units of 2.5 uA at typical (PMOS 4/2 with 4/1 cascodes, NMOS 2/2 with 2/1 cascodes). Each row is one interdigitated primitive with a dummy at each end and its own guard ring.
+- The cascode gates come from a separate branch. One PMOS unit feeds a narrow NMOS diode (0.5/8), which sets VCN. A second NMOS of the same size, gated by VCN, draws the same current from a narrow PMOS diode (1/4), which sets VCP. The narrow diodes give the mirror devices about 0.3 V of margin above their saturation voltage at the slow corner.
+- The start-up has a weak PMOS pull-up (0.3/10, gate on VSS) on node SU and a sense NMOS gated by NG that pulls SU down once the core conducts. While SU is high, two NMOS injectors pull PG and VCP low. The PMOS mirrors then push current into the NMOS diode and the cascodes conduct. Pulling VCP as well as PG is needed, because in the zero-current state VCN waits for PG and VCP waits for VCN.
+- The distribution is a set of cascoded output units of the same PMOS and NMOS rows, so each output is a ratio of the core current fixed by unit counts.
+
+## Ports
+
+| port | direction | typical value | use |
+|---|---|---|---|
+| VDD, VSS | supply | 3.3 V, 0 V | |
+| ITAIL | current out of the cell | 1 x core current | reference of the OTA's first-stage tail mirror |
+| ILOAD | current out of the cell | 1 x core current | reference of the second-stage NMOS loads |
+| ICMFB | current out of the cell | 0.5 x core current | tail reference of the CMFB amplifier |
+| IPLOAD | current into the cell | 0.5 x core current | reference of the fixed part of the first-stage PMOS loads |
+| VCN | output | 1.5 V | NMOS cascode gates |
+| VCP | output | 1.8 V | PMOS cascode gates |
+
+NG, PG, NR and SU are labelled in the layout so that benches can probe them. The sourced outputs expect a load near 1.0 V and the sunk output a load near VDD - 1.1 V, which is what the benches apply.
+
+## Layout
+
+The NMOS groups and the resistor sit in a bottom row, the PMOS groups in a top row, and a routing channel of Metal4 tracks runs between them, one track for each net. Every port of a group rises on its own Metal3 wire to its track. The cell measures about 157 x 50 um (7,825 um2). The left and right NMOS core branches are separate primitives, since the right one has its sources on NR, so they are not interdigitated with each other.
+
+## Results
+
+Figures from `signoff run signoff/first_integrator.toml` of this release, on the extracted netlist with parasitic capacitance.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| core current (uA) | 4.76 | 3.42 | 6.57 |
+| ITAIL, ILOAD (uA) | 4.76 | 3.42 | 6.57 |
+| ICMFB (uA) | 2.38 | 1.71 | 3.29 |
+| IPLOAD (uA) | 2.39 | 1.71 | 3.31 |
+| worst output against its ratio (percent) | 0.16 | 0.14 | 0.59 |
+| supply current with the sourced outputs (uA) | 29.2 | 21.6 | 39.4 |
+| VCN, VCP (V) | 1.52, 1.83 | 1.42, 1.62 | 1.66, 2.01 |
+| supply headroom (V) | 1.93 | 1.61 | 1.98 |
+| ITAIL compliance above 1.0 V (V) | 2.01 | 1.78 | 2.24 |
+| IPLOAD compliance below VDD - 1.1 V (V) | 1.63 | 1.43 | 1.81 |
+| start_time_us, worse of the 1 us and 100 us ramps | 0.14 | 0.15 | 0.13 |
+| settled after the 100 us ramp began (us) | 37.4 | 42.0 | 35.6 |
+
+- Headroom is how far a voltage can move before the current it serves changes by 1 percent. The supply headroom covers the core, the cascode-bias branch and the ITAIL and IPLOAD stacks together. At the slow corner every current holds down to a supply of about 1.4 V, so the wide-swing stacks keep 1.6 V in hand at 3.0 V.
+- The core is within 2 percent of its running current before VDD reaches 90 percent on the 100 us ramp, so that ramp reads 0. The 1 us ramp sets the figure.
+- The slow corner draws 0.72 of typical and the fast corner 1.38. The plan's square-law estimate of 0.57 at the slow corner does not hold, since the core devices sit in moderate inversion at 2.5 uA per unit.
+- Before extraction the same benches read 4.95, 3.72 and 6.63 uA. The layout draws each unit as two fingers, which the kit models simulate with a narrower-width threshold than the single finger of the schematic.
+
+## Benches
+
+- benches/startup.sp ramps VDD over 1 us and 100 us on two instances and holds a third at VDD from an operating point forced into conduction with .nodeset. The third gives the running core current. start_time_us is the later of the two last exits from a 2 percent band around it, counted from VDD passing 90 percent and never below 0. A ramped core that ends outside the band, or a reference under 1 uA, prints startup_dead and no start_time_us, so the startup row has no value and fails.
+- benches/bias_op.sp solves the operating point with a .nodeset hint at the running state, then sweeps the supply, the ITAIL voltage and the IPLOAD voltage. The start-up itself is the startup bench's job.
+- Both decks turn the voltage at NR into the core current through a replica of the core resistor, written by the schematic generator into netlist/bias_bench.spice together with the output ratios.
+- The extracted netlist leaves a poly piece at each rppd segment end with only capacitance on it, and ngspice's Newton iteration then fails at the slow corner. The sign-off configuration sets rshunt = 1e13 (0.3 pA at 3.0 V) so that the operating point converges directly.
+
+## Own rows
+
+Besides the specification's startup row, the sign-off configuration holds the bias to rows of its own: core current from 3 to 8 uA, the worst output within 3 percent of its ratio, and supply headroom and both compliances of at least 0.5 V.
+
+## Faults
+
+| fault | change | expected | result |
+|---|---|---|---|
+| cut_spacing | two contacts of every substrate ring 0.08 um apart | drc fails | caught |
+| startup_holds_core_off | the PG injector's drain wired to NG | startup row has no value | caught, startup_dead at all three corners |
+| startup_disabled | both injector gates on VSS | startup row fails | missed |
+
+The startup_disabled miss stays open in signoff/pending. With the start-up off, the extracted core still starts from the supply ramp, 8.9 us after VDD passes 90 percent at the slow corner and 0.3 us at typical. The schematic without parasitics stays dead at the slow corner. The row's two ramps cannot show a missing start-up in this layout, and a slower ramp is outside the specification's row.
