@@ -7,7 +7,7 @@
 - The core has two branches. The left one carries 2 NMOS units whose gate NG is taken from the drain of their cascode (a wide-swing diode). The right one carries 8 NMOS units (K = 4) with their sources on the core resistor at NR. A PMOS mirror of 2 units on each side closes the loop, and its gate PG is the drain of the right branch's PMOS cascode.
 - The resistor is 8 straight rppd segments of 1 x 10 um in series, about 21.1 kOhm at typical.
 - All mirror and cascode devices come in units of 2.5 uA at typical (PMOS 4/2 with 4/1 cascodes, NMOS 2/2 with 2/1 cascodes). Each row is one interdigitated primitive with a dummy at each end and its own guard ring.
-- The cascode gates come from a separate branch. One PMOS unit feeds a narrow NMOS diode (0.5/8), which sets VCN. A second NMOS of the same size, gated by VCN, draws the same current from a narrow PMOS diode (1/4), which sets VCP. The narrow diodes give the mirror devices about 0.3 V of margin above their saturation voltage at the slow corner.
+- The cascode gates come from a separate branch. One PMOS unit feeds a narrow NMOS diode (0.5/8), which sets VCN. A second NMOS of the same size, gated by VCN, draws the same current from a narrow PMOS diode (1/4), which sets VCP. In the schematic operating point at the slow corner the narrow diodes hold the NMOS mirror drains near 0.5 V and the PMOS mirror drains about 0.35 V below VDD.
 - The start-up has a weak PMOS pull-up (0.3/10, gate on VSS) on node SU and a sense NMOS gated by NG that pulls SU down once the core conducts. While SU is high, two NMOS injectors pull PG and VCP low. The PMOS mirrors then push current into the NMOS diode and the cascodes conduct. Pulling VCP as well as PG is needed, because in the zero-current state VCN waits for PG and VCP waits for VCN.
 - The distribution is a set of cascoded output units of the same PMOS and NMOS rows, so each output is a ratio of the core current fixed by unit counts.
 
