@@ -3,7 +3,7 @@ Design review
 
 This note restates in our own words the findings R1 to R13 from the findings table of the design review of the plan, and then the five cases of a second review of the plan. In Table 1 the id and severity are those of the review, the failing case gives the numbers that matter, the fix is the one the architecture plan now carries (sections Operation, The OTA, Verification, Faults and CI), and "covered by" names the test or run that holds the fix with its state in this release. A test that is not built yet is still named, and it stays in signoff/pending under the key given until its part is built.
 
-In this release we have built the bias block with its startup and operating-point benches, the layout primitives, and the cut_spacing and weak_startup faults. Any other test named below is pending unless its row says built.
+In this release we have built the bias block with its startup and operating-point benches, the layout primitives, and the cut_spacing, startup_holds_core_off and startup_disabled faults. Any other test named below is pending unless its row says built.
 
 Findings of the design review
 -----------------------------
@@ -61,7 +61,7 @@ Findings of the design review
      - major
      - The planned faults never reached the simulated netlists. Extraction reads the built GDS, and without a build step the fault copy kept the unpatched layout, so the Miller and tail faults passed. Patching the netlist alone makes LVS and extraction crash, and a crash is no catch.
      - One sizing table read by both generators. Each fault rebuilds the views it touches, and a layout-only fault patches the layout generator.
-     - Signoff faults with a build step. cut_spacing and weak_startup are built, and each rebuilds the GDS and netlists in its fault copy. The Miller and tail faults are not built yet, pending as ``unbuilt:fault:miller_cap_halved`` and ``unbuilt:fault:tail_mirror_halved``.
+     - Signoff faults with a build step. cut_spacing rebuilds the GDS in its fault copy, and the two start-up faults rebuild the committed netlists and the GDS. All three are built. The Miller and tail faults are not built yet, pending as ``unbuilt:fault:miller_cap_halved`` and ``unbuilt:fault:tail_mirror_halved``.
    * - R10
      - major
      - The second-pole budget left out the first-stage node. With C1 = 0.2 to 0.25 pF the second pole falls from 34 MHz to about 25 MHz and the phase margin to 59 to 61 degrees before the switch network is added.
@@ -98,7 +98,7 @@ Case 1 is handled in this release. Cases 2 to 5 belong to parts that are not bui
      - state
    * - 1
      - The startup row of the specification (section BINDING ROWS). If the start-up device is too weak at the slow corner, the core stays at zero current, the "final value" is leakage and start_time_us reads near 0, so the row passes a core that never starts.
-     - The startup bench takes its reference current from an operating point solved with the core forced into conduction by a .nodeset on the core nodes. The ramped core current at the end of each ramp must lie within 2 percent of that reference. If it does not, the bench prints no start_time_us and the row, left without a value, fails. The weak_startup fault makes the start-up device too weak and must fail the startup row.
+     - The startup bench takes its reference current from an operating point solved with the core forced into conduction by a .nodeset on the core nodes. The ramped core current at the end of each ramp must lie within 2 percent of that reference. A reference under 1 uA also counts as a dead core. In either case the bench prints startup_dead and no start_time_us, and the row, left without a value, fails. The startup_holds_core_off fault wires the PG injector to NG, which holds the core off, and the row fails at all three corners. The startup_disabled fault turns both injectors off. The extracted core then still starts from the supply ramp within 8.9 us at the slow corner, so that fault is missed and stays open in signoff/pending.
      - built
    * - 2
      - The sndr row. The test tone has no set frequency. With the 500 Hz bins of a 4096-cycle record and bins counted up to 8 kHz, a 3.5 kHz tone puts HD3 at 10.5 kHz, outside the count.

@@ -57,7 +57,7 @@ def kit_root() -> Path:
 
 
 def replica_ohms() -> float:
-    """Core resistor by hand, from the sizing table and the kit's sheet and head resistance."""
+    """Core resistor computed from the sizing table and the kit's sheet and head resistance, apart from ngspice."""
     resistor = tomllib.loads((ROOT / "orchardcells" / "sizing" / "bias.toml").read_text())["resistor"]
     body = SHEET_OHMS * resistor["segment_l"] / (resistor["w"] + WIDTH_GROWTH_UM)
     return resistor["segments"] * (body + 2 * HEAD_OHM_UM / resistor["w"])
