@@ -4,252 +4,212 @@
 + VDD VSS ITAIL ILOAD ICMFB IPLOAD VCN VCP 
 
 xmp_core_left_0
-+ PM_CORE_LEFT PG VDD VDD 
++ MP_CORE_LEFT PG VDD VDD 
 + sg13_hv_pmos
 + w='4u' l='2u' ng='1' m='1' 
 
 xmpc_core_left_0
-+ NG VCP PM_CORE_LEFT VDD 
++ NG VCP MP_CORE_LEFT VDD 
 + sg13_hv_pmos
 + w='4u' l='1u' ng='1' m='1' 
 
 xmp_core_left_1
-+ PM_CORE_LEFT PG VDD VDD 
++ MP_CORE_LEFT PG VDD VDD 
 + sg13_hv_pmos
 + w='4u' l='2u' ng='1' m='1' 
 
 xmpc_core_left_1
-+ NG VCP PM_CORE_LEFT VDD 
++ NG VCP MP_CORE_LEFT VDD 
 + sg13_hv_pmos
 + w='4u' l='1u' ng='1' m='1' 
 
 xmp_core_right_0
-+ PM_CORE_RIGHT PG VDD VDD 
++ MP_CORE_RIGHT PG VDD VDD 
 + sg13_hv_pmos
 + w='4u' l='2u' ng='1' m='1' 
 
 xmpc_core_right_0
-+ PG VCP PM_CORE_RIGHT VDD 
++ PG VCP MP_CORE_RIGHT VDD 
 + sg13_hv_pmos
 + w='4u' l='1u' ng='1' m='1' 
 
 xmp_core_right_1
-+ PM_CORE_RIGHT PG VDD VDD 
++ MP_CORE_RIGHT PG VDD VDD 
 + sg13_hv_pmos
 + w='4u' l='2u' ng='1' m='1' 
 
 xmpc_core_right_1
-+ PG VCP PM_CORE_RIGHT VDD 
++ PG VCP MP_CORE_RIGHT VDD 
 + sg13_hv_pmos
 + w='4u' l='1u' ng='1' m='1' 
 
 xmp_cascode_bias_0
-+ PM_CASCODE_BIAS PG VDD VDD 
++ MP_CASCODE_BIAS PG VDD VDD 
 + sg13_hv_pmos
 + w='4u' l='2u' ng='1' m='1' 
 
 xmpc_cascode_bias_0
-+ VCN VCP PM_CASCODE_BIAS VDD 
++ VCN VCP MP_CASCODE_BIAS VDD 
 + sg13_hv_pmos
 + w='4u' l='1u' ng='1' m='1' 
 
 xmp_tail_0
-+ PM_TAIL PG VDD VDD 
++ MP_TAIL PG VDD VDD 
 + sg13_hv_pmos
 + w='4u' l='2u' ng='1' m='1' 
 
 xmpc_tail_0
-+ ITAIL VCP PM_TAIL VDD 
++ ITAIL VCP MP_TAIL VDD 
 + sg13_hv_pmos
 + w='4u' l='1u' ng='1' m='1' 
 
 xmp_tail_1
-+ PM_TAIL PG VDD VDD 
++ MP_TAIL PG VDD VDD 
 + sg13_hv_pmos
 + w='4u' l='2u' ng='1' m='1' 
 
 xmpc_tail_1
-+ ITAIL VCP PM_TAIL VDD 
++ ITAIL VCP MP_TAIL VDD 
 + sg13_hv_pmos
 + w='4u' l='1u' ng='1' m='1' 
 
 xmp_load_0
-+ PM_LOAD PG VDD VDD 
++ MP_LOAD PG VDD VDD 
 + sg13_hv_pmos
 + w='4u' l='2u' ng='1' m='1' 
 
 xmpc_load_0
-+ ILOAD VCP PM_LOAD VDD 
++ ILOAD VCP MP_LOAD VDD 
 + sg13_hv_pmos
 + w='4u' l='1u' ng='1' m='1' 
 
 xmp_load_1
-+ PM_LOAD PG VDD VDD 
++ MP_LOAD PG VDD VDD 
 + sg13_hv_pmos
 + w='4u' l='2u' ng='1' m='1' 
 
 xmpc_load_1
-+ ILOAD VCP PM_LOAD VDD 
++ ILOAD VCP MP_LOAD VDD 
 + sg13_hv_pmos
 + w='4u' l='1u' ng='1' m='1' 
 
 xmp_cmfb_0
-+ PM_CMFB PG VDD VDD 
++ MP_CMFB PG VDD VDD 
 + sg13_hv_pmos
 + w='4u' l='2u' ng='1' m='1' 
 
 xmpc_cmfb_0
-+ ICMFB VCP PM_CMFB VDD 
-+ sg13_hv_pmos
-+ w='4u' l='1u' ng='1' m='1' 
-
-xmp_dummy_left
-+ VDD VDD VDD VDD 
-+ sg13_hv_pmos
-+ w='4u' l='2u' ng='1' m='1' 
-
-xmpc_dummy_left
-+ VDD VDD VDD VDD 
-+ sg13_hv_pmos
-+ w='4u' l='1u' ng='1' m='1' 
-
-xmp_dummy_right
-+ VDD VDD VDD VDD 
-+ sg13_hv_pmos
-+ w='4u' l='2u' ng='1' m='1' 
-
-xmpc_dummy_right
-+ VDD VDD VDD VDD 
++ ICMFB VCP MP_CMFB VDD 
 + sg13_hv_pmos
 + w='4u' l='1u' ng='1' m='1' 
 
 xmn_core_left_0
-+ NM_CORE_LEFT NG VSS VSS 
++ MN_CORE_LEFT NG VSS VSS 
 + sg13_hv_nmos
 + w='2u' l='2u' ng='1' m='1' 
 
 xmnc_core_left_0
-+ NG VCN NM_CORE_LEFT VSS 
++ NG VCN MN_CORE_LEFT VSS 
 + sg13_hv_nmos
 + w='2u' l='1u' ng='1' m='1' 
 
 xmn_core_left_1
-+ NM_CORE_LEFT NG VSS VSS 
++ MN_CORE_LEFT NG VSS VSS 
 + sg13_hv_nmos
 + w='2u' l='2u' ng='1' m='1' 
 
 xmnc_core_left_1
-+ NG VCN NM_CORE_LEFT VSS 
++ NG VCN MN_CORE_LEFT VSS 
 + sg13_hv_nmos
 + w='2u' l='1u' ng='1' m='1' 
 
 xmn_core_right_0
-+ NM_CORE_RIGHT NG NR VSS 
++ MN_CORE_RIGHT NG NR VSS 
 + sg13_hv_nmos
 + w='2u' l='2u' ng='1' m='1' 
 
 xmnc_core_right_0
-+ PG VCN NM_CORE_RIGHT VSS 
++ PG VCN MN_CORE_RIGHT VSS 
 + sg13_hv_nmos
 + w='2u' l='1u' ng='1' m='1' 
 
 xmn_core_right_1
-+ NM_CORE_RIGHT NG NR VSS 
++ MN_CORE_RIGHT NG NR VSS 
 + sg13_hv_nmos
 + w='2u' l='2u' ng='1' m='1' 
 
 xmnc_core_right_1
-+ PG VCN NM_CORE_RIGHT VSS 
++ PG VCN MN_CORE_RIGHT VSS 
 + sg13_hv_nmos
 + w='2u' l='1u' ng='1' m='1' 
 
 xmn_core_right_2
-+ NM_CORE_RIGHT NG NR VSS 
++ MN_CORE_RIGHT NG NR VSS 
 + sg13_hv_nmos
 + w='2u' l='2u' ng='1' m='1' 
 
 xmnc_core_right_2
-+ PG VCN NM_CORE_RIGHT VSS 
++ PG VCN MN_CORE_RIGHT VSS 
 + sg13_hv_nmos
 + w='2u' l='1u' ng='1' m='1' 
 
 xmn_core_right_3
-+ NM_CORE_RIGHT NG NR VSS 
++ MN_CORE_RIGHT NG NR VSS 
 + sg13_hv_nmos
 + w='2u' l='2u' ng='1' m='1' 
 
 xmnc_core_right_3
-+ PG VCN NM_CORE_RIGHT VSS 
++ PG VCN MN_CORE_RIGHT VSS 
 + sg13_hv_nmos
 + w='2u' l='1u' ng='1' m='1' 
 
 xmn_core_right_4
-+ NM_CORE_RIGHT NG NR VSS 
++ MN_CORE_RIGHT NG NR VSS 
 + sg13_hv_nmos
 + w='2u' l='2u' ng='1' m='1' 
 
 xmnc_core_right_4
-+ PG VCN NM_CORE_RIGHT VSS 
++ PG VCN MN_CORE_RIGHT VSS 
 + sg13_hv_nmos
 + w='2u' l='1u' ng='1' m='1' 
 
 xmn_core_right_5
-+ NM_CORE_RIGHT NG NR VSS 
++ MN_CORE_RIGHT NG NR VSS 
 + sg13_hv_nmos
 + w='2u' l='2u' ng='1' m='1' 
 
 xmnc_core_right_5
-+ PG VCN NM_CORE_RIGHT VSS 
++ PG VCN MN_CORE_RIGHT VSS 
 + sg13_hv_nmos
 + w='2u' l='1u' ng='1' m='1' 
 
 xmn_core_right_6
-+ NM_CORE_RIGHT NG NR VSS 
++ MN_CORE_RIGHT NG NR VSS 
 + sg13_hv_nmos
 + w='2u' l='2u' ng='1' m='1' 
 
 xmnc_core_right_6
-+ PG VCN NM_CORE_RIGHT VSS 
++ PG VCN MN_CORE_RIGHT VSS 
 + sg13_hv_nmos
 + w='2u' l='1u' ng='1' m='1' 
 
 xmn_core_right_7
-+ NM_CORE_RIGHT NG NR VSS 
++ MN_CORE_RIGHT NG NR VSS 
 + sg13_hv_nmos
 + w='2u' l='2u' ng='1' m='1' 
 
 xmnc_core_right_7
-+ PG VCN NM_CORE_RIGHT VSS 
++ PG VCN MN_CORE_RIGHT VSS 
 + sg13_hv_nmos
 + w='2u' l='1u' ng='1' m='1' 
 
 xmn_pload_0
-+ NM_PLOAD NG VSS VSS 
++ MN_PLOAD NG VSS VSS 
 + sg13_hv_nmos
 + w='2u' l='2u' ng='1' m='1' 
 
 xmnc_pload_0
-+ IPLOAD VCN NM_PLOAD VSS 
-+ sg13_hv_nmos
-+ w='2u' l='1u' ng='1' m='1' 
-
-xmn_dummy_left
-+ VSS VSS VSS VSS 
-+ sg13_hv_nmos
-+ w='2u' l='2u' ng='1' m='1' 
-
-xmnc_dummy_left
-+ VSS VSS VSS VSS 
-+ sg13_hv_nmos
-+ w='2u' l='1u' ng='1' m='1' 
-
-xmn_dummy_right
-+ VSS VSS VSS VSS 
-+ sg13_hv_nmos
-+ w='2u' l='2u' ng='1' m='1' 
-
-xmnc_dummy_right
-+ VSS VSS VSS VSS 
++ IPLOAD VCN MN_PLOAD VSS 
 + sg13_hv_nmos
 + w='2u' l='1u' ng='1' m='1' 
 
@@ -305,16 +265,6 @@ xr_core_6
 
 xr_core_7
 + R7 VSS VSS 
-+ rppd
-+ w='1u' l='10u' m='1' 
-
-xr_dummy_left
-+ VSS VSS VSS 
-+ rppd
-+ w='1u' l='10u' m='1' 
-
-xr_dummy_right
-+ VSS VSS VSS 
 + rppd
 + w='1u' l='10u' m='1' 
 

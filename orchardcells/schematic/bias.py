@@ -29,41 +29,22 @@ def build(table: dict | None = None) -> h.Module:
 
     p, n = table["pmos"], table["nmos"]
 
-    # PMOS MIRROR AND CASCODES
-    pmos_drains = {
-        "core_left": "NG",
-        "core_right": "PG",
-        "cascode_bias": "VCN",
-        **PMOS_OUTPUTS,
-    }
-    for branch, count in p["units"].items():
-        middle = f"PM_{branch.upper()}"
-        for index in range(count):
-            add(module, f"mp_{branch}_{index}", pmos(p["w"], p["l"]),
-                d=net(middle), g=net("PG"), s=net("VDD"), b=net("VDD"))
-            add(module, f"mpc_{branch}_{index}", pmos(p["cascode_w"], p["cascode_l"]),
-                d=net(pmos_drains[branch]), g=net("VCP"), s=net(middle), b=net("VDD"))
-    for side in ("left", "right"):
-        add(module, f"mp_dummy_{side}", pmos(p["w"], p["l"]),
-            d=net("VDD"), g=net("VDD"), s=net("VDD"), b=net("VDD"))
-        add(module, f"mpc_dummy_{side}", pmos(p["cascode_w"], p["cascode_l"]),
-            d=net("VDD"), g=net("VDD"), s=net("VDD"), b=net("VDD"))
+    def cascoded(prefix: str, device, rows: dict, gate: str, cascode_gate: str, rail: str,
+                 drains: dict[str, str], sources: dict[str, str]) -> None:
+        for branch, count in rows["units"].items():
+            middle = f"{prefix.upper()}_{branch.upper()}"
+            for index in range(count):
+                add(module, f"{prefix}_{branch}_{index}", device(rows["w"], rows["l"]),
+                    d=net(middle), g=net(gate), s=net(sources.get(branch, rail)), b=net(rail))
+                add(module, f"{prefix}c_{branch}_{index}", device(rows["cascode_w"], rows["cascode_l"]),
+                    d=net(drains[branch]), g=net(cascode_gate), s=net(middle), b=net(rail))
 
-    # NMOS MIRROR AND CASCODES
-    nmos_drains = {"core_left": "NG", "core_right": "PG", **NMOS_OUTPUTS}
-    nmos_sources = {"core_right": "NR"}
-    for branch, count in n["units"].items():
-        middle = f"NM_{branch.upper()}"
-        for index in range(count):
-            add(module, f"mn_{branch}_{index}", nmos(n["w"], n["l"]),
-                d=net(middle), g=net("NG"), s=net(nmos_sources.get(branch, "VSS")), b=net("VSS"))
-            add(module, f"mnc_{branch}_{index}", nmos(n["cascode_w"], n["cascode_l"]),
-                d=net(nmos_drains[branch]), g=net("VCN"), s=net(middle), b=net("VSS"))
-    for side in ("left", "right"):
-        add(module, f"mn_dummy_{side}", nmos(n["w"], n["l"]),
-            d=net("VSS"), g=net("VSS"), s=net("VSS"), b=net("VSS"))
-        add(module, f"mnc_dummy_{side}", nmos(n["cascode_w"], n["cascode_l"]),
-            d=net("VSS"), g=net("VSS"), s=net("VSS"), b=net("VSS"))
+    # MIRRORS AND CASCODES
+    # The layout's dummies are shorted devices, which LVS drops, so the schematic leaves them out
+    cascoded("mp", pmos, p, "PG", "VCP", "VDD",
+             {"core_left": "NG", "core_right": "PG", "cascode_bias": "VCN", **PMOS_OUTPUTS}, {})
+    cascoded("mn", nmos, n, "NG", "VCN", "VSS",
+             {"core_left": "NG", "core_right": "PG", **NMOS_OUTPUTS}, {"core_right": "NR"})
 
     # CASCODE BIAS
     c = table["cascode_bias"]
@@ -80,9 +61,6 @@ def build(table: dict | None = None) -> h.Module:
     for index in range(r["segments"]):
         add(module, f"r_core_{index}", rppd(r["w"], r["segment_l"]),
             p=net(nodes[index]), n=net(nodes[index + 1]), b=net("VSS"))
-    for side in ("left", "right"):
-        add(module, f"r_dummy_{side}", rppd(r["w"], r["segment_l"]),
-            p=net("VSS"), n=net("VSS"), b=net("VSS"))
 
     # START-UP
     s = table["startup"]
