@@ -38,3 +38,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | doc | design notes and the design review table |
 
 The locked limits file signoff/first_integrator.limits.toml is a copy of the specification and is never edited here.
+
+## CI
+
+`.ci/run` checks the tools, makes the venv and runs `make test`, printing the wall time of each step. We ran it on a clean clone with an empty HOME for this release's content (the bias block, its benches and three faults).
+
+| machine | venv | make test | whole |
+|---|---|---|---|
+| 8 cores | 44 s | 172 s | 216 s |
+| the same under `taskset -c 0,1` | 47 s | 230 s | 277 s |
