@@ -7,9 +7,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from orchardcells.layout import kit as layout_kit
+
 ROOT = Path(__file__).resolve().parents[1]
 STAND_IN = ROOT / "tests" / "cases" / "bias_stand_in.spice"
-KIT = "ihp-sg13g2"
 VDD = 3.3
 TEMP = 27
 
@@ -48,12 +49,10 @@ class BenchError(RuntimeError):
 
 # KIT AND DECKS
 def kit_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    if not (Path(root) / KIT).is_dir():
-        raise BenchError(f"PDK_ROOT holds no {KIT}: {root}")
-    return Path(root)
+    try:
+        return layout_kit.kit_root()
+    except layout_kit.KitMissing as error:
+        raise BenchError(str(error)) from error
 
 
 def replica_ohms() -> float:
@@ -69,7 +68,7 @@ def deck(name: str) -> str:
 
 
 def header(params: dict) -> str:
-    models = kit_root() / KIT / "libs.tech" / "ngspice" / "models"
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
     lines = [f".lib {models}/cornerRES.lib res_typ", f".temp {TEMP}", f".param vdd={VDD}"]
     lines += [f".param {name}={value:.9g}" for name, value in params.items()]
     lines.append(f".include {STAND_IN}")
@@ -127,8 +126,8 @@ def run(text: str, params: dict, folder: Path) -> Run:
     folder.mkdir(parents=True, exist_ok=True)
     title, _, body = text.partition("\n")
     (folder / "deck.sp").write_text(title + "\n" + header(HEALTHY | params) + body)
-    shutil.copy(kit / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    environment = os.environ | {"PDK_ROOT": str(kit), "PDK": KIT}
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    environment = os.environ | {"PDK_ROOT": str(kit.parent), "PDK": layout_kit.KIT}
     done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
     output = done.stdout + done.stderr
     (folder / "output.txt").write_text(output)
