@@ -42,10 +42,10 @@ def blocks(layout: db.Layout, table: dict) -> tuple[list[tuple], list[tuple]]:
     c, r, s = table["cascode_bias"], table["resistor"], table["startup"]
     core_units = {"core_left": n["units"]["core_left"], "pload": n["units"]["pload"]}
     bottom = [
-        ("nmos_core_left", cascode_mirror(layout, "nmos", n["w"], n["l"], core_units, cascode_w=n["cascode_w"],
+        ("nmos_core_left", cascode_mirror(layout, "nmos", n["w"], n["l"], core_units, fingers=n["fingers"], cascode_w=n["cascode_w"],
                                           cascode_l=n["cascode_l"], name="bias_nmos_left"),
          {"G": "NG", "GC": "VCN", "S": "VSS", "D_core_left": "NG", "D_pload": "IPLOAD", "VSS": "VSS"}),
-        ("nmos_core_right", cascode_mirror(layout, "nmos", n["w"], n["l"], {"core_right": n["units"]["core_right"]},
+        ("nmos_core_right", cascode_mirror(layout, "nmos", n["w"], n["l"], {"core_right": n["units"]["core_right"]}, fingers=n["fingers"],
                                            cascode_w=n["cascode_w"], cascode_l=n["cascode_l"],
                                            name="bias_nmos_right"),
          {"G": "NG", "GC": "VCN", "S": "NR", "D_core_right": "PG", "VSS": "VSS"}),
@@ -64,7 +64,7 @@ def blocks(layout: db.Layout, table: dict) -> tuple[list[tuple], list[tuple]]:
     pmos_drains = {"core_left": "NG", "core_right": "PG", "cascode_bias": "VCN",
                    "tail": "ITAIL", "load": "ILOAD", "cmfb": "ICMFB"}
     top = [
-        ("pmos_core", cascode_mirror(layout, "pmos", p["w"], p["l"], dict(p["units"]), cascode_w=p["cascode_w"],
+        ("pmos_core", cascode_mirror(layout, "pmos", p["w"], p["l"], dict(p["units"]), fingers=p["fingers"], cascode_w=p["cascode_w"],
                                      cascode_l=p["cascode_l"], name="bias_pmos"),
          {"G": "PG", "GC": "VCP", "S": "VDD", "VDD": "VDD",
           **{f"D_{branch}": net for branch, net in pmos_drains.items()}}),

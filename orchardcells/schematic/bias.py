@@ -34,9 +34,9 @@ def build(table: dict | None = None) -> h.Module:
         for branch, count in rows["units"].items():
             middle = f"{prefix.upper()}_{branch.upper()}"
             for index in range(count):
-                add(module, f"{prefix}_{branch}_{index}", device(rows["w"], rows["l"]),
+                add(module, f"{prefix}_{branch}_{index}", device(rows["w"], rows["l"], rows["fingers"]),
                     d=net(middle), g=net(gate), s=net(sources.get(branch, rail)), b=net(rail))
-                add(module, f"{prefix}c_{branch}_{index}", device(rows["cascode_w"], rows["cascode_l"]),
+                add(module, f"{prefix}c_{branch}_{index}", device(rows["cascode_w"], rows["cascode_l"], rows["fingers"]),
                     d=net(drains[branch]), g=net(cascode_gate), s=net(middle), b=net(rail))
 
     # MIRRORS AND CASCODES

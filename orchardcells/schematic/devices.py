@@ -4,12 +4,12 @@ from ihp_hdl21 import primitives
 from ihp_hdl21.pdk_data import IhpMosHvParams, IhpResParams
 
 
-def nmos(w: float, l: float):
-    return primitives.HV_NMOS(IhpMosHvParams(w=w * µ, l=l * µ, ng=1))
+def nmos(w: float, l: float, fingers: int = 1):
+    return primitives.HV_NMOS(IhpMosHvParams(w=w * µ, l=l * µ, ng=fingers))
 
 
-def pmos(w: float, l: float):
-    return primitives.HV_PMOS(IhpMosHvParams(w=w * µ, l=l * µ, ng=1))
+def pmos(w: float, l: float, fingers: int = 1):
+    return primitives.HV_PMOS(IhpMosHvParams(w=w * µ, l=l * µ, ng=fingers))
 
 
 def rppd(w: float, l: float):

@@ -6,7 +6,7 @@
 
 - The core has two branches. The left one carries 2 NMOS units whose gate NG is taken from the drain of their cascode (a wide-swing diode). The right one carries 8 NMOS units (K = 4) with their sources on the core resistor at NR. A PMOS mirror of 2 units on each side closes the loop, and its gate PG is the drain of the right branch's PMOS cascode.
 - The resistor is 8 straight rppd segments of 1 x 10 um in series, about 21.1 kOhm at typical.
-- All mirror and cascode devices come in units of 2.5 uA at typical (PMOS 4/2 with 4/1 cascodes, NMOS 2/2 with 2/1 cascodes). Each row is one interdigitated primitive with a dummy at each end and its own guard ring.
+- All mirror and cascode devices come in units of 2.5 uA at typical (PMOS 4/2 with 4/1 cascodes, NMOS 2/2 with 2/1 cascodes, each in two fingers). Each row is one interdigitated primitive with a dummy at each end and its own guard ring.
 - The cascode gates come from a separate branch. One PMOS unit feeds a narrow NMOS diode (0.5/8), which sets VCN. A second NMOS of the same size, gated by VCN, draws the same current from a narrow PMOS diode (1/4), which sets VCP. In the schematic operating point at the slow corner the narrow diodes hold the NMOS mirror drains near 0.5 V and the PMOS mirror drains about 0.35 V below VDD.
 - The start-up has a weak PMOS pull-up (0.3/10, gate on VSS) on node SU and a sense NMOS gated by NG that pulls SU down once the core conducts. While SU is high, two NMOS injectors pull PG and VCP low. The PMOS mirrors then push current into the NMOS diode and the cascodes conduct. Pulling VCP as well as PG is needed, because in the zero-current state VCN waits for PG and VCP waits for VCN.
 - The distribution is a set of cascoded output units of the same PMOS and NMOS rows, so each output is a ratio of the core current fixed by unit counts.
@@ -51,7 +51,7 @@ Figures from `signoff run signoff/first_integrator.toml` of this release, on the
 - Headroom is how far a voltage can move before the current it serves changes by 1 percent. The supply headroom covers the core, the cascode-bias branch and the ITAIL and IPLOAD stacks together. At the slow corner every current holds down to a supply of about 1.4 V, so the wide-swing stacks keep 1.6 V in hand at 3.0 V.
 - The core is within 2 percent of its running current before VDD reaches 90 percent on the 100 us ramp, so that ramp reads 0. The 1 us ramp sets the figure.
 - The slow corner draws 0.72 of typical and the fast corner 1.38. The plan's square-law estimate of 0.57 at the slow corner does not hold, since the core devices sit in moderate inversion at 2.5 uA per unit.
-- Before extraction the same benches read 4.95, 3.72 and 6.63 uA. The layout draws each unit as two fingers, which the kit models simulate with a narrower-width threshold than the single finger of the schematic.
+- The schematic gives each mirror unit two fingers, as the layout draws it, and `signoff sim --schematic` reads the same core current as the extracted netlist to four digits. With single-finger units the schematic read 4.95, 3.72 and 6.63 uA, because the kit models give a narrower finger a different threshold.
 
 ## Benches
 
