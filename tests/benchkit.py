@@ -3,10 +3,10 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from orchardcells import sizing
 from orchardcells.layout import kit as layout_kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,7 +57,7 @@ def kit_root() -> Path:
 
 def replica_ohms() -> float:
     """Core resistor computed from the sizing table and the kit's sheet and head resistance, apart from ngspice."""
-    resistor = tomllib.loads((ROOT / "orchardcells" / "sizing" / "bias.toml").read_text())["resistor"]
+    resistor = sizing.load("bias")["resistor"]
     body = SHEET_OHMS * resistor["segment_l"] / (resistor["w"] + WIDTH_GROWTH_UM)
     return resistor["segments"] * (body + 2 * HEAD_OHM_UM / resistor["w"])
 

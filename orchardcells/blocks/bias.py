@@ -9,6 +9,7 @@ from orchardcells.layout import kit
 from orchardcells.layout.block import Block, Port, label_ports, place
 from orchardcells.layout.primitives import cascode_mirror, mirror, resistor
 from orchardcells.layout.routing import wire
+from orchardcells.layout.rows import shortest
 from orchardcells.layout.vias import draw_via_stack
 
 PORTS = ["VDD", "VSS", "ITAIL", "ILOAD", "ICMFB", "IPLOAD", "VCN", "VCP"]
@@ -111,9 +112,7 @@ class Risers:
 
 def pad_box(port: Port, x: int) -> db.Box:
     """A via landing on the port at x, no taller than the port so it keeps clear of the neighbouring tracks."""
-    height = port.box.height()
-    area = kit.um(1) ** 2 * kit.rules()["Mn_d"]
-    width = max(kit.um(PAD), -(-int(area) // height // 10) * 10)
+    width = max(kit.um(PAD), shortest(port.layer, port.box.height()))
     half = width // 2 - (width // 2) % 5
     return db.Box(x - half, port.box.bottom, x + half, port.box.top)
 
