@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := signoff/first_integrator.toml
 
-.PHONY: all views gds netlists model model-doc test unit signoff pending venv clean
+.PHONY: all views gds netlists model model-doc test unit signoff pending mc venv clean
 
 # VIEWS
 # The generators take about a second, so every call rebuilds rather than trusting copied timestamps
@@ -32,6 +32,15 @@ model: | $(PYTHON)
 # Rewrite doc/model.md and the sizing table it chooses, after a change of the model
 model-doc: | $(PYTHON)
 	$(PYTHON) -m orchardcells.model.report doc/model.md orchardcells/sizing/modulator.toml
+
+# MISMATCH
+# 300 samples a corner of the psrr bench, outside CI. MC_CORES sets how many runs go at once.
+MC_CORES ?= 6
+mc: views
+	signoff sim $(SIGNOFF) psrr --corner tt,slow,fast --samples 300 --out build/mc -j $(MC_CORES) > build/mc.txt
+	cat build/mc.txt
+	$(PYTHON) -m orchardcells.views.spread build/mc/spec/values.csv psrr --samples 300 --worst least > build/mc.md
+	cat build/mc.md
 
 # TESTS
 unit: | $(PYTHON)

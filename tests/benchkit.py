@@ -154,6 +154,9 @@ OTA_HEALTHY = {
     "output_ohms": 1.0,
     "output_floor": 0.0,
     "output_ceiling": VDD,
+    "supply_dm": 0.0,
+    "supply_cm": 0.0,
+    "cm_to_dm": 0.0,
 }
 
 

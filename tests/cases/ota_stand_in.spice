@@ -16,6 +16,9 @@
 * output_ohms      output resistance of a side, Ohm
 * output_floor     lowest output of a side, V
 * output_ceiling   highest output of a side, V
+* supply_dm        input-referred differential supply gain, V/V
+* supply_cm        supply gain to each output before the CMFB acts, V/V
+* cm_to_dm         input-referred gain from the input common mode to the differential input, V/V
 
 .subckt bias VDD VSS ITAIL ILOAD ICMFB IPLOAD VCN VCP
 itail VDD ITAIL 10u
@@ -26,6 +29,10 @@ bvcn VCN VSS V = 1.5
 bvcp VCP VSS V = v(VDD, VSS) - 1.5
 
 * INNER NETS THAT THE BENCHES HINT
+* KLU takes a .nodeset only on a node with a matrix entry of its own, which a net driven by a
+* voltage source alone lacks, so the hinted source outputs carry 1 MOhm as well
+rvcn VCN VSS 1meg
+rvcp VCP VSS 1meg
 rng ng VSS 1meg
 rpg pg VSS 1meg
 rsu su VSS 1meg
@@ -59,8 +66,8 @@ bdrop drop VSS V = pow(10, -(drop_high_db * min(1, max(0, v(held, VSS) / 1.5))
 * O1N and CMFB nets. A hint 0.1 V away puts the second stage in its clip when Newton starts, and
 * loopgain then falls back on a transient for some settings.
 brest rest VSS V = v(VDD, VSS) - 0.95
-bpair_p VSS o1p I = -gm / 2 * v(ITAIL, VSS) * v(drop, VSS) * (v(INP, INN) + offset_v) - gm * (v(CMFB_IN, VSS) - v(VDD, VSS) + 0.95)
-bpair_n VSS o1n I = gm / 2 * v(ITAIL, VSS) * v(drop, VSS) * (v(INP, INN) + offset_v) - gm * (v(CMFB_IN, VSS) - v(VDD, VSS) + 0.95)
+bpair_p VSS o1p I = -gm / 2 * v(ITAIL, VSS) * v(drop, VSS) * (v(INP, INN) + offset_v + supply_dm * v(VDD, VSS) + cm_to_dm * (v(INP, VSS) + v(INN, VSS)) / 2) - gm * (v(CMFB_IN, VSS) - v(VDD, VSS) + 0.95)
+bpair_n VSS o1n I = gm / 2 * v(ITAIL, VSS) * v(drop, VSS) * (v(INP, INN) + offset_v + supply_dm * v(VDD, VSS) + cm_to_dm * (v(INP, VSS) + v(INN, VSS)) / 2) - gm * (v(CMFB_IN, VSS) - v(VDD, VSS) + 0.95)
 ro1p o1p rest {stage1_r}
 ro1n o1n rest {stage1_r}
 co1p o1p VSS {1 / (2 * 3.14159265 * pole1_hz * stage1_r)}
@@ -84,8 +91,8 @@ cthird_n third_n VSS {1 / (2 * 3.14159265 * pole3_hz * 1k)}
 * Each side is a current source across its output resistance. Behind a voltage source the 1 Ohm
 * carries a current that is zero but for rounding, and with the benches' hint on the outputs
 * Newton fails on it at ngspice's default 1 pA current tolerance.
-boutp VSS OUTP I = min(output_ceiling, max(output_floor, v(VCM, VSS) + second_gain * v(rest, third_p))) / output_ohms
-boutn VSS OUTN I = min(output_ceiling, max(output_floor, v(VCM, VSS) + second_gain * v(rest, third_n))) / output_ohms
+boutp VSS OUTP I = min(output_ceiling, max(output_floor, v(VCM, VSS) + second_gain * v(rest, third_p) + supply_cm * v(VDD, VSS))) / output_ohms
+boutn VSS OUTN I = min(output_ceiling, max(output_floor, v(VCM, VSS) + second_gain * v(rest, third_n) + supply_cm * v(VDD, VSS))) / output_ohms
 routp OUTP VSS {output_ohms}
 routn OUTN VSS {output_ohms}
 
@@ -98,6 +105,10 @@ cerror error VSS {1 / (2 * 3.14159265 * cm_pole_hz * 1k)}
 bcmfb CMFB_OUT VSS V = v(VDD, VSS) - 0.95 + v(error, VSS)
 
 * INNER NETS THAT THE BENCHES HINT
+* The source outputs carry 1 MOhm for KLU, as in the bias stand-in
+rtail tail VSS 1meg
+rsense sense VSS 1meg
+rcmfb_out CMFB_OUT VSS 1meg
 rtgate tgate VSS 1meg
 rtailm tailm VSS 1meg
 rctail ctail VSS 1meg
