@@ -2,7 +2,7 @@ import functools
 import math
 from dataclasses import dataclass
 
-from orchardcells.dsp import cases, loops
+from orchardcells.dsp import cases, loops, noise
 from orchardcells.model import terms
 
 # OUR POINT
@@ -211,6 +211,34 @@ def ota_density_at(gbw: float, corner: str, cc: float = MILLER_CAP) -> float:
     factors = corner_factors(corner)
     gm1 = 2 * math.pi * gbw * factors.gbw * cc * factors.cap
     return terms.ota_density(gm1, factors.temperature, GAMMA, LOAD_RATIO)
+
+
+@dataclass(frozen=True)
+class OtaNoise:
+    """The model's OTA noise terms in the units the noise bench prints them in, V2/Hz and V2."""
+    white_density: float
+    flicker_density_1khz: float
+    in_band: float
+    sampled: float
+
+
+def ota_noise_terms(gbw: float, cc: float, pair_area: float, feedback: float, temperature: float,
+                    low: float = FLICKER_LOW_CI, high: float = BANDWIDTH) -> OtaNoise:
+    """The model's OTA noise for an OTA of that GBW, Miller capacitor and pair area in a loop of that beta.
+
+    The white density takes gm1 = 2 pi GBW Cc, the flicker density 2 FLICKER_AREA / (pair area f), the
+    in-band figure integrates both from low to high at the input, and the sampled variance is the white
+    density through one pole at beta GBW.
+    """
+    for name, value in (("gbw", gbw), ("cc", cc), ("pair_area", pair_area), ("temperature", temperature)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be finite and positive, got {value!r}")
+    if not (math.isfinite(feedback) and 0 < feedback <= 1):
+        raise ValueError(f"beta = {feedback!r} is outside (0, 1]")
+    white = terms.ota_density(2 * math.pi * gbw * cc, temperature, GAMMA, LOAD_RATIO)
+    coefficient = 2 * FLICKER_AREA / pair_area
+    in_band = float(terms.flicker(coefficient, low, high)) + white * (high - low)
+    return OtaNoise(white, coefficient / 1e3, in_band, noise.single_pole_variance(white, feedback * gbw))
 
 
 def paper_ota_term(a1: float, gbw: float, corner: str) -> float:

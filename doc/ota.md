@@ -116,6 +116,63 @@ The miller_cap_halved patch gives each Miller capacitor 5 units instead of 10 in
 - miller_cap_halved must fail spec:phase_margin and is caught at all three corners after extraction. On the schematic the 16-sink OTA keeps 61 to 67 degrees with Cc halved and would survive, so the catch rests on the 10 degrees the extraction costs. This is R15's concern, and with Rz on the second pole the second-stage current moves the halved-Cc margin little.
 - miller_cap_halved_cm applies the same patch and must fail spec:cm_phase_margin, since the Miller capacitors compensate the common-mode loop too. It is caught at all three corners.
 
+## Noise
+
+benches/noise.sp runs .noise on the bias block and the OTA, instantiated as in loopgain, in the integration-phase network at D high. Every figure refers to a 0 V source in series with the OTA's INN pin, so the network's gain from the DAC or the input source never enters (R16). The network keeps its capacitors, but the bench counts the noise of the OTA and the bias alone.
+
+- Each switch is a resistor with noisy=0, set at the operating point to the on-resistance that a replica of the switch at its node's level reads with 1 mV across it. At tt the P half's DAC path reads 2.10 kOhm and 2.09 kOhm, the N half's 0.97 kOhm twice, and the summing-node gate 1.36 kOhm. The switches' kT/C joins with the switch cells of step 5.
+- The 1 GOhm across Ci and the 1 MOhm reset path carry noisy=0 too. In the tt schematic run their noise, switched on, moved no point of the density by more than 0.2 percent, since the OTA's gain holds the summing node. The switches as noisy resistors raised the density at 1 MHz from 22.1 to 25.2 nV/rtHz.
+- The deck's output is the differential voltage across the two Cs. When PH2 opens, Cs leaves the summing node with its own charge, so that voltage is what the integrator samples. Below the corner of the switches and Cs it equals the summing node's. The summing node itself had not rolled off at 10 GHz in a scratch run at tt after extraction, where the pair's induced gate noise holds its density. Its integral to 10 GHz read 2.85e-8 V2 with the last point's f S at 4.4 percent of it.
+
+The post script benches/noise_figures.py reads the deck's densities and transfers and prints the figures. It fails on a missing, empty or garbled file, an unparsed line, a density across Cs that has not rolled off by 10 GHz, and an input density that white plus flicker misses by more than 2 percent.
+
+- The input density is fitted with S_w + F (1 kHz/f)^slope from 500 Hz to 1 MHz. Above 1 MHz the second stage and Rz raise it.
+- The in-band figure integrates the input density from 500 Hz, the first bin of the 4096-cycle record, to 8 kHz.
+- The sampled variance integrates the white share of the density across Cs over the whole sweep, 1 Hz to 10 GHz.
+- The model's terms come from `ota_noise_terms` in the model (orchardcells/model/point.py) for the built OTA, with Cc = 0.50 pF and 40 um2 per pair device from the sizing table, beta = 0.755 and the corner's temperature. GBW is the summing node's measured closed-loop bandwidth f_cl over beta, the figure that the model's noise bandwidth (pi/2) beta GBW stands for, and gm1 = 2 pi GBW Cc as in the model.
+- model_error_db is the worst of the four ratios in dB of power. sizing_point_error_db is the same against the model at its own sizing point (Cc = 0.8 pF, 13.54 MHz at tt, with the model's corner factors), a figure without a row.
+
+Figures of `signoff sim signoff/first_integrator.toml noise --corner C` on the extracted cells, and the same with `--schematic`. Densities are in nV/rtHz, the in-band and sampled figures in uV rms, and the errors are measured over model.
+
+| figure | tt | slow | fast | schematic tt / slow / fast |
+|---|---|---|---|---|
+| closed_loop_mhz | 19.88 | 16.06 | 24.74 | 20.00 / 15.92 / 25.40 |
+| loop_product_mhz, \|T\| f at 1 MHz | 20.03 | 16.07 | 25.11 | 21.54 / 17.18 / 27.19 |
+| gm1_us of the model's chain | 82.7 | 66.8 | 103.0 | 83.2 / 66.3 / 105.7 |
+| white_density_nv | 21.55 | 20.54 | 21.94 | 21.54 / 20.53 / 21.93 |
+| model_white_density_nv | 20.02 | 19.63 | 19.60 | 19.96 / 19.72 / 19.35 |
+| flicker_density_1khz_nv | 174.5 | 156.4 | 189.4 | 174.5 / 156.3 / 189.3 |
+| model_flicker_density_1khz_nv | 162.6 | 162.6 | 162.6 | 162.6 |
+| flicker_slope | 1.036 | 1.035 | 1.038 | 1.035 / 1.035 / 1.038 |
+| in_band_rms_uv | 9.27 | 8.33 | 10.02 | 9.27 / 8.33 / 10.02 |
+| model_in_band_rms_uv | 8.74 | 8.73 | 8.73 | 8.74 / 8.73 / 8.73 |
+| sampled_rms_uv | 131.6 | 113.0 | 147.4 | 136.2 / 116.3 / 151.2 |
+| model_sampled_rms_uv | 111.9 | 98.6 | 122.2 | 111.9 / 98.6 / 122.2 |
+| white_density_error_db | 0.64 | 0.40 | 0.98 | 0.66 / 0.35 / 1.09 |
+| flicker_density_1khz_error_db | 0.61 | -0.34 | 1.32 | 0.61 / -0.34 / 1.32 |
+| in_band_error_db | 0.51 | -0.41 | 1.20 | 0.51 / -0.41 / 1.20 |
+| sampled_error_db | 1.41 | 1.18 | 1.63 | 1.71 / 1.44 / 1.85 |
+| model_error_db | 1.41 | 1.18 | 1.63 | 1.71 / 1.44 / 1.85 |
+| sizing_point_error_db | 3.45 | 3.64 | 3.21 | 3.75 / 3.89 / 3.43 |
+
+- The noise_model row (1.76 dB, tt only) is met after extraction with 0.35 dB to spare. `signoff run signoff/first_integrator.toml --only spec` read the same 1.41 dB. The schematic at fast misses it by 0.09 dB, as design information.
+- Each extracted run took 36 to 40 s on one core, the schematic runs 9 to 18 s.
+- The schematic at slow needs gmin stepping for its operating point. With current sources on the switch replicas Newton fell back on a transient there, which left the outputs 0.2 V apart, and the deck stopped.
+
+### Hand comparisons
+
+- In band. F ln(8000/500) at the 1 kHz density plus S_w x 7500 Hz gives 8.79e-11 V2 at tt after extraction against the integral's 8.59e-11 V2 (0.10 dB), and the same 0.10 to 0.11 dB at every corner. The fitted flicker falls a little faster than 1/f.
+- Sampled. S_w (pi/2) f_cl gives 1.450e-8 V2 at tt after extraction against 1.732e-8 V2 across Cs (0.77 dB), 0.65 to 0.79 dB over the corners and 0.76 to 1.08 dB on the schematic.
+
+### Where the model misses
+
+The sampled term is the worst at every corner. At tt after extraction its 1.41 dB splits into 0.64 dB of white density and 0.77 dB of noise bandwidth.
+
+- White density. In the tt schematic operating point the pair's gm is 91.1 uS per side and the loads' 46.8 uS (load ratio 0.51). At 1 MHz, without its flicker, the pair's thermal noise gives gamma = 0.76 against the model's 2/3, and the loads add 0.66 of the pair's noise where the model adds 0.5. The white density is thus 1.27 times 8kT/gm1 against the model's 1.0 (1.0 dB). The model's chain reads gm1 at 83.2 uS, 9 percent low, since f_cl / beta lies below gm1/(2 pi Cc), and that takes back 0.4 dB.
+- Noise bandwidth. A flat density through the transfer to Cs integrates 2.0 dB below (pi/2) f_cl. The switches' resistance with Cs cuts the band (29 MHz on the P half, 48 MHz on the N half), while the summing node's own transfer up to 1 GHz reads 0.6 dB above the single pole. The input density rises above 1 MHz, and this adds 2.8 dB. In the tt schematic Rz gives 20 percent of the summing node's density at 10 MHz and 45 percent at 100 MHz, with the second-stage sinks and drivers. The single pole misses both the switches' filtering and the noise of Rz and the second stage, which nearly cancel.
+- Flicker. The pair gives 72 percent of the 1 kHz density and the PMOS loads the rest, which the model leaves out. The pair alone reads 149.6 nV/rtHz at 1 kHz, 0.72 dB below the model's coefficient, which takes the kit notes' 57.5 nV/rtHz for 160 um2 at about 30 uA. Our pair devices carry 6.9 uA each. The two errors leave the term 0.61 dB high at tt. The PMOS flicker in the kit falls as 1/f^1.15, the NMOS as 1/f.
+- Sizing point. The built OTA has Cc = 0.5 pF where the model sized 0.8 pF, so its sampled variance is 0.8/0.5 times the model's point (2.0 dB) before any of the above. The OTA's sampled term in band is 1.73e-8/128 = 1.35e-10 V2 at tt after extraction, against the model report's 6.11e-11 V2 (96.7 dB alone). In the model's budget this term alone lowers the total SNR by about 0.3 dB.
+
 ## Weaknesses
 
 - Settling is the OTA's weakest figure and no project bench measures it yet. The scratch transient with ideal switches settles the extracted OTA's steps in 142 to 157 ns at slow, which leaves 35 to 50 ns after the PH2D lag. The settling bench of step 5, with the switch cells and the clock edges, decides.
