@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := signoff/first_integrator.toml
 
-.PHONY: all views gds netlists model model-doc test unit signoff pending mc venv clean
+.PHONY: all views gds netlists model model-doc test unit check-rings signoff pending mc venv clean
 
 # VIEWS
 # The generators take about a second, so every call rebuilds rather than trusting copied timestamps
@@ -46,6 +46,9 @@ mc: views
 unit: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+check-rings: gds
+	$(PYTHON) -m orchardcells.rules.rings build/gds/bias.gds build/gds/ota.gds
+
 signoff: views
 	signoff run $(SIGNOFF)
 
@@ -53,7 +56,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit check-rings signoff pending
 
 # ENVIRONMENT
 $(PYTHON):
