@@ -173,6 +173,33 @@ The sampled term is the worst at every corner. At tt after extraction its 1.41 d
 - Flicker. The pair gives 72 percent of the 1 kHz density and the PMOS loads the rest, which the model leaves out. The pair alone reads 149.6 nV/rtHz at 1 kHz, 0.72 dB below the model's coefficient, which takes the kit notes' 57.5 nV/rtHz for 160 um2 at about 30 uA. Our pair devices carry 6.9 uA each. The two errors leave the term 0.61 dB high at tt. The PMOS flicker in the kit falls as 1/f^1.15, the NMOS as 1/f.
 - Sizing point. The built OTA has Cc = 0.5 pF where the model sized 0.8 pF, so its sampled variance is 0.8/0.5 times the model's point (2.0 dB) before any of the above. The OTA's sampled term in band is 1.73e-8/128 = 1.35e-10 V2 at tt after extraction, against the model report's 6.11e-11 V2 (96.7 dB alone). In the model's budget this term alone lowers the total SNR by about 0.3 dB.
 
+## Noise gain to the input
+
+The plan refers the OTA's low-frequency noise to the modulator input with a gain of 1, and a first budget had used (Ci + Cs + Cp)/Cs. benches/noise_gain.sp tells the two apart in a switched run. It clocks the integrator of netlist/ota_bench.spice (Cs = 1 pF, Ci = 4 pF, 0.17 pF of wiring and the 0.5 pF load per side) at 2.048 MHz with two non-overlapping phases and a 1 mV sine at fs/256 in series with the OTA's INP pin. D is held high and each half's input sits at its DAC level, so only the sine's charge moves the state. An ideal reset ties the summing nodes to VCM and to the outputs until phase 1 of the first clock, and the record is the next 256 clocks, one period of the sine.
+
+The deck reads the differential output where each phase 2 starts to open and splits every change of it into
+
+    change[n] = g (Cs/Ci) s[n] + h (s[n] - s[n-1]) + drift
+
+with s the difference of the two summing nodes. Projections on the sine and on its cosine over the whole period give g, the gain to the modulator input, and h, the direct term that the held output shows and that is not integrated. The drift projects on neither. The deck prints g as noise_gain, h as direct_gain, and pin_ratio, the part of the sine that stands between the summing nodes. It stops without a gain when a held output leaves 0.85 V to 2.45 V, when the sine is zero or pin_ratio is more than 10 percent off 1, or when the transient ends early.
+
+For this integrator the plan's reading gives g = 1 and h = 1 + Cp/Ci = 1.042, and the withdrawn one gives g = (Ci + Cs + Cp)/Cs = 5.17.
+
+| run | OTA | switches | noise_gain | direct_gain | pin_ratio | drift per clock (uV) | residual rms (uV) |
+|---|---|---|---|---|---|---|---|
+| tests/test_bench_noise_gain.py | stand-in | ideal, 1 kOhm | 1.0000 | 1.0417 | 0.9996 | 0.00 | 0.0003 |
+| committed deck, schematic at tt | netlist/ota.spice | ideal, 1 kOhm | 1.0000 | 1.0417 | 0.9999 | -0.01 | 0.0003 |
+| scratch copy, schematic at tt | netlist/ota.spice | network_tg, network_refp_switch, network_refn_switch | 1.021 | 1.014 | 0.990 | 0.27 | 1.6 |
+| the same with reltol=1e-5 | netlist/ota.spice | the same | 1.021 | 0.997 | 0.990 | -0.15 | 1.5 |
+| the same with a 4 mV sine | netlist/ota.spice | the same | 1.013 | 1.036 | 0.998 | 0.43 | 1.7 |
+
+- The circuit follows the plan's reading. The gain to the input reads 1 within 0.003 percent with ideal switches and within 2.1 percent with the transistor switches, against 5.17 for the withdrawn factor.
+- h carries the wiring alone on both OTAs with ideal switches. The sine sits outside the pins, which move together, so the OTA's input capacitance takes the same charge on both sides and adds nothing to h.
+- With the transistor switches g stays at 1.021 when reltol drops tenfold, but h moves by 0.017, so h is good to about 2 percent there. The residual does not grow with the sine, and the 4 mV sine brings g and pin_ratio closer to 1. We did not trace the excess of 1 to 2 percent further. Charge injection that follows the summing-node voltage and the 10 uV by which the summing nodes miss the 1 mV sine are candidates, neither of them checked.
+- The schematic rows ran the deck with the kit's tt models and the configuration's ngspice options, as the schematic runner of tests/benchkit.py writes them, but ngspice was started by hand, since the runner stops a run after 120 s. The ideal-switch run took 4.8 minutes on one core.
+- The transistor-switch copy replaces each ideal switch of the integrator by the cell of netlist/ota_bench.spice that loopgain uses, with complementary phases from ideal sources, and keeps the ideal reset. Its three runs took 6.5, 13 and 8.6 minutes in the order of the table.
+- The unit tests run the deck on the stand-in. Cs doubled in a copy of the deck reads 2.00, Ci doubled reads 0.50, and 1 mV between the P half's input and its DAC level shows as 250 uV of drift and leaves the gain at 1. The deck stops with the sine zero or off the pins, with pin_ratio 0.89 but not 0.91, and with a held output 5 mV past either swing edge but not 5 mV inside it.
+
 ## Weaknesses
 
 - Settling is the OTA's weakest figure and no project bench measures it yet. The scratch transient with ideal switches settles the extracted OTA's steps in 142 to 157 ns at slow, which leaves 35 to 50 ns after the PH2D lag. The settling bench of step 5, with the switch cells and the clock edges, decides.
