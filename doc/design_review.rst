@@ -3,7 +3,7 @@ Design review
 
 This note restates in our own words the findings R1 to R13 from the findings table of the design review of the plan, the five cases of a second review of the plan, and the findings R14 to R18 of the review of the OTA step. In Table 1 the id and severity are those of the review, the failing case gives the numbers that matter, the fix is the one the architecture plan now carries (sections Operation, The OTA, Verification, Faults and CI), and "covered by" names the test or run that holds the fix with its state in this release. A test that is not built yet is still named, and it stays in signoff/pending under the key given until its part is built.
 
-So far we have built the bias block with its startup and operating-point benches, the layout primitives with the common-centroid pair and the cap_cmim array, the OTA with its openloop and loopgain benches (doc/ota.md), the cut_spacing, startup_holds_core_off, startup_disabled and the two Miller faults, the modulator model (doc/model.md) and the decimator and FFT path (orchardcells/dsp). Any other test named below is pending unless its row says built.
+So far we have built the bias block with its startup and operating-point benches, the layout primitives with the common-centroid pair and the cap_cmim array, the OTA with its openloop, loopgain, psrr, quiescent and noise benches and the noise-gain transient (doc/ota.md), the own guard-ring check (doc/rules.md), the cut_spacing, startup_holds_core_off, startup_disabled, guard_ring_removed and the two Miller faults, the modulator model (doc/model.md) and the decimator and FFT path (orchardcells/dsp). Any other test named below is pending unless its row says built.
 
 Findings of the design review
 -----------------------------
@@ -36,12 +36,12 @@ Findings of the design review
      - major
      - trnoise sized from a low-frequency .noise density counts the switch noise as 4kT Ron instead of the aliased kT/C, which is about 240 times too low at Ron = 1 kOhm.
      - Inject the switch noise as the sampled kT/Cs variance with one sample per clock, and the OTA noise as its sampled variance from .noise over its whole bandwidth, with a 1/f part.
-     - The injected variances and the OTA's sampled variance from a density are built in orchardcells/dsp/noise.py and held against hand numbers in tests/test_dsp_noise.py. kT/Cs on each side in each phase gives 4kT/(Cs OSR), half the reference paper's 8kT/(Cs OSR), and doc/model.md records the reading. Noise bench against the model and the in-band floor of the sndr run, not built yet, pending as ``unbuilt:bench:noise`` and ``unbuilt:bench:sndr``.
+     - The injected variances and the OTA's sampled variance from a density are built in orchardcells/dsp/noise.py and held against hand numbers in tests/test_dsp_noise.py. kT/Cs on each side in each phase gives 4kT/(Cs OSR), half the reference paper's 8kT/(Cs OSR), and doc/model.md records the reading. The noise bench (benches/noise.sp) is built for the OTA. It reads the OTA's sampled variance across Cs over 1 Hz to 10 GHz from .noise and splits off the 1/f part, and the noise_model row holds it and the white, flicker and in-band figures against the model within 1.76 dB (1.41 dB after extraction at tt, doc/ota.md, section Noise). The switches' kT/C terms join with the switch cells, pending as ``unbuilt:bench:noise_switches``. The in-band floor of the sndr run is not built yet, pending as ``unbuilt:bench:sndr``.
    * - R5
      - major
      - The corner PSRR row could not fail. A symmetric netlist without mismatch has no differential supply response, so the figure was a clamp or extraction residue. A supply stimulus that misses the cell also read 200 dB.
      - One psrr row with 20 mismatch samples at each of the three corners (60 runs) and no clamp. A run is voided when the differential or common-mode supply response is exactly zero.
-     - The psrr row is locked in the specification (section BINDING ROWS). Its bench, with a case whose supply stimulus is disconnected and must void, is not built yet, pending as ``unbuilt:bench:psrr``.
+     - The psrr bench is built and the locked row runs 20 mismatch samples at each corner after extraction, with no clamp. The worst sample reads 83.5 dB at slow against 55 dB, and `make mc` reads 77.4 dB at worst over 300 samples a corner (doc/ota.md, section Supply and common-mode rejection). A nominal extracted run at tt reads 132.6 dB, set by the layout's own asymmetry. The bench voids a run whose differential or common-mode supply response, or common-mode-to-differential response, is exactly zero, and tests/test_bench_psrr.py holds a case with the cells on a supply of their own, which voids. A symmetric stand-in without mismatch leaves a rounding residue near -250 dB instead of an exact zero and reads over 300 dB, a known miss of that test file, so the mismatch samples and not the void are what make the row real.
    * - R6
      - major
      - The common-mode loop cannot be probed at the outputs. The sense resistors and the error amplifier stay on the driver side of the break, so the measured CM loop gain never crosses 1, although this is the loop most likely to ring.
@@ -76,7 +76,7 @@ Findings of the design review
      - minor
      - The flicker estimate and the proof compared different bands. From 250 Hz the input pair gives 9.0e-11 V2 and from 1 Hz 2.4e-10 V2, so a model integrated from 1 Hz fails against a transient for that reason alone.
      - All three comparisons use the first in-band FFT bin as the lower edge. The product's noise from its true lower band edge is budgeted apart.
-     - The model's flicker term starts at 500 Hz, the first bin of the 4096-cycle CI record, and gives the 1 Hz figure beside it (doc/model.md, section Noise budget). noise_model row and the in-band floor of the sndr run, not built yet, pending as ``unbuilt:bench:noise`` and ``unbuilt:bench:sndr``.
+     - The model's flicker term starts at 500 Hz, the first bin of the 4096-cycle CI record, and gives the 1 Hz figure beside it (doc/model.md, section Noise budget). The noise bench integrates the input-referred density over the same 500 Hz to 8 kHz and holds it against the model's term in the noise_model row, 0.51 dB apart after extraction at tt (doc/ota.md, section Noise). The in-band floor of the sndr run is not built yet, pending as ``unbuilt:bench:sndr``.
    * - R13
      - minor
      - The budget took 88 dB for quantization, but the ideal 1-bit second-order loop at OSR 128 gives 86.0 dB at -6 dBFS over 65,536 points and about 85 dB in shorter records, so the total was about 82 dB rather than 84 dB.
@@ -147,7 +147,7 @@ The review of the OTA step gives its findings R14 to R18 in the same form. In Ta
      - major
      - .noise in the phase-2 network referred to the DAC source reads the OTA noise through Cs/Ci, and a sampled variance integrated at the output carries 1/beta squared, so the noise_model row either fails or invites the withdrawn noise gain back.
      - Refer .noise to a 0 V source in series with the OTA input and integrate the summing-node noise for the sampled variance. The model keeps the gain of 1 in band.
-     - Noise bench, not built yet, pending as ``unbuilt:bench:noise`` (issue 8).
+     - Noise bench, built. Its .noise refers to a 0 V source between the P summing node and the OTA's INN pin, and it integrates the sampled variance across Cs, which equals the summing node's below the corner of the switches and Cs and rolls off, where the summing node itself had not by 10 GHz. The noise_model row reads 1.41 dB after extraction at tt. A switched transient of the integrator with a 1 mV sine in series with an OTA input (benches/noise_gain.sp) reads a gain of 1.0000 to the input with ideal switches and 1.013 to 1.021 with the transistor switches, against 5.17 for (Ci + Cs + Cp)/Cs, so the circuit follows the model's gain of 1 (doc/ota.md, section Noise gain to the input).
    * - R17
      - minor
      - The configuration's rshunt of 1e13 against 1 TOhm across Ci would set the summing node at 1.50 V, and a 0.3 pF summing-node parasitic counts the pair's gate and the CMFB load twice.
@@ -157,4 +157,4 @@ The review of the OTA step gives its findings R14 to R18 in the same form. In Ta
      - minor
      - With a 1 Hz servo the servo loop still has a loop gain of about 0.2 at 10 kHz, so a gain read against the stimulus is 1.9 dB high there and 0 to 3 dB off at 1 Hz.
      - Read every gain against the differential voltage at the OTA's input pins. A tenfold change of the servo corner must move no figure by more than 0.1 dB.
-     - Openloop bench, built, reads every gain at the pins. tests/test_bench_openloop.py runs it with the servo corner at 0.1 Hz and at 1 Hz, on the stand-in and on the schematic ``ota`` at tt, where dc_gain_db, the edge gains and gbw_mhz agree to the printed digits. The psrr bench is not built yet, pending as ``unbuilt:bench:psrr``.
+     - Openloop bench, built, reads every gain at the pins. tests/test_bench_openloop.py runs it with the servo corner at 0.1 Hz and at 1 Hz, on the stand-in and on the schematic ``ota`` at tt, where dc_gain_db, the edge gains and gbw_mhz agree to the printed digits. The psrr bench reads its gains at the pins too, and takes the servo's share off each supply and common-mode response with the differential gain. tests/test_bench_psrr.py runs it on the stand-in with the servo corner at 0.01, 0.1 and 1 Hz, and every figure agrees within 0.1 dB.

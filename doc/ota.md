@@ -78,6 +78,9 @@ The openloop bench prints the tail node and the first-stage drains (tail_v, o1p_
 - benches/openloop.sp holds the differential output with a 0.1 Hz servo from the outputs to the input pins, CMFB closed, and reads every gain as output over the differential voltage at the OTA's own pins (R18). It prints dc_gain_db at 1 Hz, gbw_mhz where that gain crosses 0 dB with the 0.5 pF next-stage load alone, and dc_gain_edge_db, the lower of the gains with the outputs held at (0.85, 2.45) V and (2.45, 0.85) V. The gains are printed only when the servo and the CMFB held their targets (1 mV and 20 mV).
 - benches/loopgain.sp closes the OTA with the integration-phase network of netlist/ota_bench.spice (orchardcells/schematic/network.py): REFP and REFN through the D-selected switch and a PH2D transmission gate, Cs, a PH2 transmission gate, 0.17 pF of wiring per summing node, Ci = 4 pF with 1 GOhm across it, and 0.5 pF of next-stage load, all in cap_cmim. Ci follows the model's a1 = 1/4, where the issue's text has 3 pF from the plan's a1 = 1/3. Tian's double injection breaks the differential loop at the outputs and the common-mode loop between CMFB_OUT and CMFB_IN, from 10 mHz to 10 GHz.
 - Each summing node of loopgain also has 1 MOhm to VCM, for the phase-1 reset. Without it Newton finds a second operating point with the pair off and both outputs at ground at every corner, and the summing nodes' common mode follows the outputs' at low frequency. The OTA's input-to-output common-mode gain with the CMFB open is 23 to 26 dB in the schematic and 28 to 39 dB after extraction at 10 Hz, so through a 1 GOhm path alone the CM return ratio turns its sign below a few Hz, a loop that the reset breaks every clock in the integrator. The path's 30 kHz corner sits more than two decades below both crossovers.
+- benches/psrr.sp holds the outputs at the centre as openloop does and runs three single-point AC analyses at 10 kHz, one each with the differential stimulus, an input common-mode stimulus and the supply. It reads the differential gain at the pins, takes the servo's share (that gain times the differential voltage the servo puts on the pins) off the other two responses, and prints psrr_db (differential gain over the supply's differential response), cmrr_db, supply_dm_db and supply_cm_db, the supply's gain to the output common mode. A run whose supply response, differential or common mode, or whose common-mode-to-differential response is exactly zero stops without a figure, since the stimulus missed the cell (R5).
+- benches/quiescent.sp holds the same centre and reads the current of each block from a VDD source of its own, printing bias_current_ua, ota_current_ua (CMFB included) and their sum supply_current_ua. It moves to `first_integrator` when that cell exists.
+- benches/noise.sp and benches/noise_gain.sp are described in the sections Noise and Noise gain to the input.
 - Newton at slow needs `.option abstol=1e-11` in loopgain (the 0.1 nA of the 1 GOhm paths) and hints on the inner nets in both decks. Without them ngspice falls back on a transient operating point that has not settled. Both decks stop with an error rather than print a figure from an operating point away from its target.
 
 ## Results
@@ -101,6 +104,38 @@ Figures from `signoff run signoff/first_integrator.toml` of this release (`make 
 - dc_gain, phase_margin and cm_phase_margin of the specification are met at all three corners, and so are the own rows ota_dc_gain_edge (50 dB) and ota_gbw (the model's 11.19 MHz at slow).
 - Extraction costs about 12 degrees of differential margin and 5 degrees of common-mode margin. The wiring adds about 75 fF to each first-stage node, 37 fF to TAIL and 107 fF to each node between Rz and Cc, of which 50 fF lies across Cc (figures of the 14-sink layout, whose first stage is the same).
 - The layout measures 33,877 um2. The 34-unit row of second-stage sinks sets its width.
+
+## Supply current and rejection
+
+The row psrr takes 20 fixed-seed mismatch samples at each corner after extraction. The figures below come from the `signoff run signoff/first_integrator.toml --only spec` run of this release's content, as minimum to maximum over the 20 samples with the mean in brackets.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| psrr_db | 98.0 to 119.9 (104.3) | 83.5 to 114.4 (100.8) | 101.2 to 125.0 (106.6) |
+| cmrr_db | 89.8 to 129.8 (102.4) | 89.6 to 121.2 (102.3) | 89.4 to 121.8 (102.2) |
+| supply_dm_db | -51.7 to -30.1 | -47.9 to -17.3 | -54.9 to -31.3 |
+| supply_cm_db | -58.6 to -57.2 | -56.8 to -44.5 | -60.6 to -59.3 |
+| dm_gain_db at 10 kHz | 67.9 to 68.5 | 65.9 to 66.7 | 69.8 to 70.2 |
+| output common mode (V) | 1.63 to 1.66 | 1.62 to 1.66 | 1.63 to 1.66 |
+| supply_current_ua, no mismatch | 129.9 | 94.1 | 178.2 |
+| of which bias, ota (uA) | 29.2, 100.7 | 21.6, 72.4 | 39.4, 138.8 |
+
+- psrr (55 dB) is met with 28.5 dB to spare at slow, and supply_current (400 uA) with 222 uA to spare at fast.
+- A run of the same bench without mismatch reads 132.6 dB at tt, the layout's own asymmetry. The samples bring it down by 13 to 35 dB, so the row reads mismatch, not residue.
+- The slow corner holds the low tail. Its supply_cm_db reaches -44.5 dB in one sample against about -56 dB in the others, as if a device there had left saturation. We did not look into that sample's operating point. The tail and its cascode keep the least headroom at slow (section Headroom).
+- The CMFB amplifier's own offset moves the output common mode by up to 43 mV in a sample (cm_miss_mv in the 300-sample run below), so psrr and quiescent allow 0.1 V there, as loopgain does, where openloop allows 20 mV without mismatch.
+- KLU runs the psrr deck in 5.4 s against 10.3 s with the default solver on one sample at tt, with psrr_db 105.063 against 105.064 dB, cmrr_db 129.837 against 129.835 dB and dm_gain_db equal to the printed digits, so the deck uses it.
+
+`make mc` runs the psrr bench with 300 samples at each corner outside CI (`signoff sim ... --samples 300`) and writes the worst, mean and spread of psrr_db with orchardcells/views/spread.py. Its run on this release's content took 27 minutes with four runs at a time on the 8-core machine, beside other work.
+
+| corner | samples | worst psrr_db | worst sample | mean | sigma |
+|---|---|---|---|---|---|
+| tt | 300 | 93.7 | 169 | 105.6 | 5.5 |
+| slow | 300 | 77.4 | 95 | 100.4 | 7.5 |
+| fast | 300 | 96.3 | 169 | 108.4 | 5.7 |
+
+- Every one of the 900 runs read a figure. Over them cmrr_db reads 89.4 dB at least, supply_cm_db -43.1 dB at most (slow), and the output common mode stays within 1.608 V to 1.670 V.
+- At slow the five lowest samples read 77.4, 78.7, 80.2, 81.4 and 82.4 dB, a tail of the spread rather than a lone outlier.
 
 ## Faults
 
@@ -212,4 +247,5 @@ For this integrator the plan's reading gives g = 1 and h = 1 + Cp/Ci = 1.042, an
 - The cell has no VCN and VCP ports, against the issue's port list (see Ports).
 - Magic extracts each rppd body as a node of its own with capacitance only. A lone kit rppd PCell does the same, so the resistor primitive is not the cause, and nothing was mended. With "rc" the kit's rppd model drops part of its body capacitance (postsim=1) while Magic's body node keeps it, about 0.56 fF for each segment 1 um wide.
 - The layout couples O1P to O1N by 26.7 fF, TAIL to ITAIL by 15.7 fF and ZP to OUTP by 50 fF through wiring. The P and N nodes match within 2.7 percent.
-- Not run here: noise, PSRR and CMRR, mismatch, the quiescent bench and the crossings. These belong to issue 8 and later steps. The schematic operating point draws 130 uA at tt, 94 uA at slow and 178 uA at fast from VDD for bias and OTA together, against the 400 uA of the supply_current row.
+- The noise model misses the white density by 0.4 to 1.0 dB and the noise bandwidth by about 0.8 dB, and the two add to 1.41 dB at tt against the row's 1.76 dB (section Noise). The schematic at fast reads 1.85 dB. The built OTA's smaller Cc doubles the sampled OTA term against the model's sizing point.
+- Mismatch runs only in psrr. The crossings are not run.
