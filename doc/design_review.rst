@@ -98,7 +98,7 @@ Case 1 is handled in this release. Cases 2 to 5 belong to parts that are not bui
      - state
    * - 1
      - The startup row of the specification (section BINDING ROWS). If the start-up device is too weak at the slow corner, the core stays at zero current, the "final value" is leakage and start_time_us reads near 0, so the row passes a core that never starts.
-     - The startup bench takes its reference current from an operating point solved with the core forced into conduction by a .nodeset on the core nodes. The ramped core current at the end of each ramp must lie within 2 percent of that reference. A reference under 1 uA also counts as a dead core. In either case the bench prints startup_dead and no start_time_us, and the row, left without a value, fails. The startup_holds_core_off fault wires the PG injector to NG, which holds the core off, and the row fails at all three corners. The startup_disabled fault turns both injectors off. The extracted core then still starts from the supply ramp within 8.9 us at the slow corner, so that fault is missed and stays open in signoff/pending.
+     - The startup bench takes its reference current from an operating point solved with the core forced into conduction by a .nodeset on the core nodes. The ramped core current at the end of each ramp must lie within 2 percent of that reference. A reference under 1 uA also counts as a dead core. In either case the bench prints startup_dead and no start_time_us, and the row, left without a value, fails. The startup_holds_core_off fault wires the PG injector to NG, which holds the core off, and the row fails at all three corners. The startup_disabled fault turns both injectors off. The extracted core then still starts from the supply ramps (8.9 us after 90 percent at the slow corner), so the bench adds a third case with the core held in its zero-current state by .ic without uic at full VDD and released at t = 0. With the injectors it starts in 0.196 to 0.204 us after extraction, and without them it stays dead at all three corners, so the fault is caught (doc/bias.md, section Start-up from the zero-current state).
      - built
    * - 2
      - The sndr row. The test tone has no set frequency. With the 500 Hz bins of a 4096-cycle record and bins counted up to 8 kHz, a 3.5 kHz tone puts HD3 at 10.5 kHz, outside the count.

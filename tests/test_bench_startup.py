@@ -9,10 +9,18 @@ RAMPS_US = {"fast": 1.0, "slow": 100.0}
 LIMIT_US = 10.0
 # The stand-in's default 10 ns approach enters the 2 percent band about 30 ns after its step
 STEP_LAG_US = 0.03
+# Stand-in settings of the held core, which the stand-in defaults to a working start-up
+HELD = {"startup", "startup_us", "held_residual"}
 
 
 def start(folder, text=None, **params):
-    return benchkit.run(text or benchkit.deck("startup"), params, folder)
+    """Run the deck on the stand-in, with the held core's settings after its include, where they override the defaults."""
+    held = {name: params.pop(name) for name in HELD & set(params)}
+    if unknown := set(params) - set(benchkit.HEALTHY):
+        raise benchkit.BenchError(f"the stand-in has no param {sorted(unknown)}")
+    header = benchkit.header(benchkit.HEALTHY | params)
+    header += "".join(f".param {name}={value:.9g}\n" for name, value in held.items())
+    return benchkit.simulate(text or benchkit.deck("startup"), header, folder)
 
 
 def after_supply(fraction, settle_us):
@@ -69,13 +77,77 @@ def test_start_time_is_the_worse_ramp(tmp_path, fraction, settle_us, worse):
     assert run.figure("start_time_us") == pytest.approx(expected[worse] + STEP_LAG_US, abs=0.03)
 
 
-def test_core_settled_before_the_supply_reads_zero(tmp_path):
+def test_core_settled_before_the_supply_reads_the_held_case(tmp_path):
     expected = after_supply(0.5, 0.1)
     assert max(expected.values()) < 0
-    run = start(tmp_path, start_supply=0.5 * VDD, settle_us=0.1)
+    run = start(tmp_path, start_supply=0.5 * VDD, settle_us=0.1, startup_us=0.5)
     assert run.figure("settle_fast_us") < 0.9 * RAMPS_US["fast"]
     assert run.figure("settle_slow_us") < 0.9 * RAMPS_US["slow"]
-    assert run.figure("start_time_us") == 0
+    assert run.figure("start_time_us") == pytest.approx(0.5 + STEP_LAG_US, abs=0.03)
+
+
+# HELD IN THE ZERO-CURRENT STATE
+# The stand-in's ramps start the core with or without its start-up, as the extracted layout does
+@pytest.mark.parametrize("startup", [1, 0])
+def test_held_core_needs_the_start_up(tmp_path, startup):
+    run = start(tmp_path, startup=startup, startup_us=2.0)
+    assert run.figure("end_error_fast_pct") < 0.1
+    assert run.figure("end_error_slow_pct") < 0.1
+    if startup:
+        assert run.figure("end_error_held_pct") < 0.1
+        assert run.figure("settle_held_us") == pytest.approx(2.0 + STEP_LAG_US, abs=0.03)
+        assert not run.prints("startup_dead")
+    else:
+        assert run.figure("end_error_held_pct") == pytest.approx(99, abs=0.1)
+        assert run.figure("startup_dead") == 1
+        assert not run.prints("start_time_us")
+
+
+# Ramps read 5.03 us at the default settle delay
+@pytest.mark.parametrize("startup_us, worse", [(7.0, "held"), (3.0, "ramps")])
+def test_start_time_is_the_worse_of_held_and_ramps(tmp_path, startup_us, worse):
+    run = start(tmp_path, startup_us=startup_us)
+    held_us = run.figure("settle_held_us")
+    ramps_us = max(run.figure("settle_fast_us") - 0.9 * RAMPS_US["fast"], run.figure("settle_slow_us") - 0.9 * RAMPS_US["slow"])
+    assert held_us == pytest.approx(startup_us + STEP_LAG_US, abs=0.03)
+    assert ramps_us == pytest.approx(5.0 + STEP_LAG_US, abs=0.03)
+    assert (held_us > ramps_us) == (worse == "held")
+    assert run.figure("start_time_us") == pytest.approx(max(held_us, ramps_us), abs=0.001)
+
+
+@pytest.mark.parametrize("startup_us", [10.5, 9.5])
+def test_held_start_against_the_row(tmp_path, startup_us):
+    run = start(tmp_path, settle_us=2.0, startup_us=startup_us)
+    assert run.figure("start_time_us") == pytest.approx(startup_us + STEP_LAG_US, abs=0.03)
+    assert (run.figure("start_time_us") > LIMIT_US) == (startup_us > LIMIT_US)
+
+
+@pytest.mark.parametrize("residual, dead", [(0.025, True), (0.015, False)])
+def test_held_end_error_against_the_band(tmp_path, residual, dead):
+    run = start(tmp_path, startup_us=2.0, held_residual=residual)
+    assert run.figure("end_error_held_pct") == pytest.approx(100 * residual, abs=0.05)
+    assert run.figure("end_error_fast_pct") < 0.1
+    assert run.prints("startup_dead") == dead
+    if dead:
+        assert not run.prints("start_time_us")
+    else:
+        assert run.figure("start_time_us") == pytest.approx(5.0 + STEP_LAG_US, abs=0.03)
+
+
+# The stand-in takes the core as held only with NG low and PG and VCP high in the operating
+# point. Otherwise the held core runs from t = 0 and never leaves the band.
+HOLD = ".ic v(xheld.ng)=0 v(xheld.pg)={vdd} v(vcp_held)={vdd}"
+
+
+@pytest.mark.parametrize("hold", ["", ".ic v(xheld.ng)=0", ".ic v(xheld.pg)={vdd} v(vcp_held)={vdd}"])
+def test_core_not_held_gives_no_start_time(tmp_path, hold):
+    text = benchkit.deck("startup")
+    assert HOLD in text
+    run = start(tmp_path, text.replace(HOLD, hold))
+    assert run.figure("end_error_held_pct") < 0.1
+    assert any("settled_held" in line for line in run.errors())
+    with pytest.raises(benchkit.BenchError, match="no number"):
+        run.figure("start_time_us")
 
 
 # BAND AROUND THE REFERENCE
@@ -142,10 +214,9 @@ def test_missing_include_reports_an_error(tmp_path):
         run.figure("start_time_us")
 
 
-# KNOWN MISSES
-# Asserts the deck's present wrong reading. A cell that never conducts leaves the reference at
-# leakage too, since .nodeset only seeds Newton, so both ramps match it and read 0 us where
-# startup_dead = 1 is due. The deck sets no floor on the reference current.
+# REFERENCE THAT NEVER RUNS
+# A cell that never conducts leaves the reference at leakage too, since .nodeset only seeds
+# Newton, so the floor on the reference current must call it dead
 def test_cell_that_never_conducts_is_dead(tmp_path):
     # Place the settle delay past the timer's 10 kV ceiling, so the reference never runs either
     run = start(tmp_path, settle_us=1e5)

@@ -45,17 +45,31 @@ Figures from `signoff run signoff/first_integrator.toml` of this release, on the
 | supply headroom (V) | 1.93 | 1.61 | 1.98 |
 | ITAIL compliance above 1.0 V (V) | 2.01 | 1.78 | 2.24 |
 | IPLOAD compliance below VDD - 1.1 V (V) | 1.63 | 1.43 | 1.81 |
-| start_time_us, worse of the 1 us and 100 us ramps | 0.14 | 0.15 | 0.13 |
+| start after the 1 us ramp passes 90 percent (us) | 0.14 | 0.15 | 0.13 |
 | settled after the 100 us ramp began (us) | 37.4 | 42.0 | 35.6 |
 
 - Headroom is how far a voltage can move before the current it serves changes by 1 percent. The supply headroom covers the core, the cascode-bias branch and the ITAIL and IPLOAD stacks together. At the slow corner every current holds down to a supply of about 1.4 V, so the wide-swing stacks keep 1.6 V in hand at 3.0 V.
-- The core is within 2 percent of its running current before VDD reaches 90 percent on the 100 us ramp, so that ramp reads 0. The 1 us ramp sets the figure.
+- The core is within 2 percent of its running current before VDD reaches 90 percent on the 100 us ramp, so that ramp reads below 0.
 - The slow corner draws 0.72 of typical and the fast corner 1.38. The plan's square-law estimate of 0.57 at the slow corner does not hold, since the core devices sit in moderate inversion at 2.5 uA per unit.
 - The schematic gives each mirror unit two fingers, as the layout draws it, and `signoff sim --schematic` reads the same core current as the extracted netlist to four digits. With single-finger units the schematic read 4.95, 3.72 and 6.63 uA, because the kit models give a narrower finger a different threshold.
 
+## Start-up from the zero-current state
+
+A supply ramp can start the extracted core without the start-up, so the startup bench also holds a fourth instance at full VDD in its zero-current state (NG at 0 V, PG and VCP at VDD, SU pulled up to VDD by the operating point) and releases it at t = 0. The injectors then pull PG and VCP low and the core starts. We set the state with .ic and without uic. As the design review of the first-integrator plan remarks under Review of the OTA step, uic steps every extracted VDD piece from 0 V at t = 0, and that edge alone may start the core. The deck prints this case alone as settle_held_us, counted from the release.
+
+We ran `signoff sim signoff/first_integrator.toml startup --corner C` on the extracted cells, the same with `--schematic`, and `signoff run signoff/first_integrator.toml --only faults -v` for the startup_disabled fault.
+
+| held case, from the release (us) | tt | slow | fast |
+|---|---|---|---|
+| extracted | 0.196 | 0.196 | 0.204 |
+| schematic | 0.058 | 0.079 | 0.111 |
+| extracted, startup_disabled | dead | dead | dead |
+
+The held case sets start_time_us at every corner, 0.05 to 0.07 us behind the 1 us ramp on the extracted cells. On the schematic both ramps settle before VDD passes 90 percent. With both injectors off the held core ends the 160 us run below 0.001 percent of the running current, while the ramps still start it. The extra instance lengthens a run of the deck by about half. Run by hand side by side with the deck before it on the shared machine, it took 111 s at tt, 92 s at slow and 130 s at fast, against 79, 62 and 87 s, and the bench allows 5 minutes.
+
 ## Benches
 
-- benches/startup.sp ramps VDD over 1 us and 100 us on two instances and holds a third at VDD from an operating point forced into conduction with .nodeset. The third gives the running core current. start_time_us is the later of the two last exits from a 2 percent band around it, counted from VDD passing 90 percent and never below 0. A ramped core that ends outside the band, or a reference under 1 uA, prints startup_dead and no start_time_us, so the startup row has no value and fails.
+- benches/startup.sp ramps VDD over 1 us and 100 us on two instances, holds a third in its zero-current state until t = 0, and holds a fourth at VDD from an operating point forced into conduction with .nodeset. The fourth gives the running core current. start_time_us is the latest of the three last exits from a 2 percent band around it, counted from VDD passing 90 percent for the ramps and from the release for the held core. A core that ends outside the band, or a reference under 1 uA, prints startup_dead and no start_time_us, so the startup row has no value and fails.
 - benches/bias_op.sp solves the operating point with a .nodeset hint at the running state, then sweeps the supply, the ITAIL voltage and the IPLOAD voltage. The start-up itself is the startup bench's job.
 - Both decks turn the voltage at NR into the core current through a replica of the core resistor, written by the schematic generator into netlist/bias_bench.spice together with the output ratios.
 - Without a shunt on every node ngspice's Newton iteration fails at the slow corner on the extracted netlist and falls back on a transient operating point. The sign-off configuration sets rshunt = 1e13 (0.3 pA at 3.0 V), and the operating point then converges after dynamic gmin stepping. Magic extracts each rppd body as a node of its own with only capacitance on it, as it does for a lone kit rppd PCell, but a hand run with those nodes removed fails at slow without rshunt all the same, so they are not the cause.
@@ -70,6 +84,6 @@ Besides the specification's startup row, the sign-off configuration holds the bi
 |---|---|---|---|
 | cut_spacing | two contacts of every substrate ring 0.08 um apart | drc fails | caught |
 | startup_holds_core_off | the PG injector's drain wired to NG | startup row has no value | caught, startup_dead at all three corners |
-| startup_disabled | both injector gates on VSS | startup row fails | missed |
+| startup_disabled | both injector gates on VSS | startup row fails | caught, startup_dead at all three corners |
 
-The startup_disabled miss stays open in signoff/pending. With the start-up off, the extracted core still starts from the supply ramp, 8.9 us after VDD passes 90 percent at the slow corner and 0.3 us at typical. The schematic without parasitics stays dead at the slow corner. The row's two ramps cannot show a missing start-up in this layout, and a slower ramp is outside the specification's row.
+The held case catches startup_disabled. The ramps alone would miss it, since with the start-up off the extracted core still starts from the supply ramp, 8.9 us after VDD passes 90 percent at the slow corner and 0.3 us at typical.
