@@ -68,6 +68,15 @@ def deck(name: str) -> str:
     return re.sub(r"\$ROOT\b|\$\{ROOT\}", lambda _: str(ROOT), text)
 
 
+def with_servo_corner(name: str, hertz: float) -> str:
+    """A servo bench's deck with its servo corner moved from 0.1 Hz."""
+    text = deck(name)
+    moved = text.replace(".param servo_hz=0.1\n", f".param servo_hz={hertz:g}\n")
+    if moved == text and hertz != 0.1:
+        raise BenchError(f"benches/{name}.sp sets no servo_hz=0.1")
+    return moved
+
+
 def header(params: dict) -> str:
     models = kit_root() / "libs.tech" / "ngspice" / "models"
     lines = [f".lib {models}/cornerRES.lib res_typ", f".temp {TEMP}", f".param vdd={VDD}"]
@@ -111,6 +120,14 @@ class Run:
 
     def prints(self, name: str) -> bool:
         return name.lower() in figures(self.output)
+
+    def gives(self, name: str) -> bool:
+        """A figure with a number, as sign-off would judge it; ngspice echoes an empty one after an error."""
+        try:
+            self.figure(name)
+        except BenchError:
+            return False
+        return True
 
     def errors(self) -> list:
         return [line.strip() for line in self.output.splitlines() if re.match(r"\s*error\b", line, re.I)]

@@ -31,13 +31,6 @@ def healthy(name):
     return benchkit.OTA_HEALTHY[name]
 
 
-def with_servo_corner(hertz):
-    text = benchkit.deck("openloop")
-    moved = text.replace(".param servo_hz=0.1\n", f".param servo_hz={hertz:g}\n")
-    assert moved != text or hertz == 0.1
-    return moved
-
-
 def stand_in(folder, old, new):
     text = benchkit.OTA_STAND_IN.read_text()
     changed = re.sub(old, new, text)
@@ -90,7 +83,7 @@ def test_schematic_servo_corner_moves_no_figure(tmp_path):
     # The committed OTA at tt, the two runs side by side
     corners = [0.1, 1.0]
     with ThreadPoolExecutor(len(corners)) as pool:
-        done = pool.map(lambda hertz: benchkit.run_schematic_ota(with_servo_corner(hertz), tmp_path / f"{hertz:g}"), corners)
+        done = pool.map(lambda hertz: benchkit.run_schematic_ota(benchkit.with_servo_corner("openloop", hertz), tmp_path / f"{hertz:g}"), corners)
         runs = dict(zip(corners, done))
     for hertz, run in runs.items():
         assert run.returncode == 0 and not run.errors(), hertz
@@ -101,7 +94,7 @@ def test_schematic_servo_corner_moves_no_figure(tmp_path):
 
 def test_tenfold_servo_corner_moves_no_figure(tmp_path):
     params = {"drop_high_db": 2.0, "drop_low_db": 1.0}
-    runs = {hertz: openloop(tmp_path / f"{hertz:g}", with_servo_corner(hertz), **params) for hertz in (0.01, 0.1, 1.0)}
+    runs = {hertz: openloop(tmp_path / f"{hertz:g}", benchkit.with_servo_corner("openloop", hertz), **params) for hertz in (0.01, 0.1, 1.0)}
     for hertz, run in runs.items():
         assert run.returncode == 0 and not run.errors(), hertz
         for name in GAINS:

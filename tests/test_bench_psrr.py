@@ -19,24 +19,8 @@ def healthy(name):
     return benchkit.OTA_HEALTHY[name]
 
 
-def with_servo_corner(hertz):
-    text = benchkit.deck("psrr")
-    moved = text.replace(".param servo_hz=0.1\n", f".param servo_hz={hertz:g}\n")
-    assert moved != text or hertz == 0.1
-    return moved
-
-
 def passed(run):
     return run.returncode == 0 and not run.errors()
-
-
-def gives(run, name):
-    """A figure with a number, as sign-off would judge it; ngspice echoes an empty one after an error."""
-    try:
-        run.figure(name)
-    except benchkit.BenchError:
-        return False
-    return True
 
 
 # HAND CALCULATION
@@ -97,7 +81,7 @@ def test_common_mode_supply_gain_by_hand(tmp_path, supply_cm):
 
 # SERVO
 def test_tenfold_servo_corner_moves_no_figure(tmp_path):
-    runs = {hertz: psrr(tmp_path / f"{hertz:g}", with_servo_corner(hertz), offset_v=1e-3) for hertz in (0.01, 0.1, 1.0)}
+    runs = {hertz: psrr(tmp_path / f"{hertz:g}", benchkit.with_servo_corner("psrr", hertz), offset_v=1e-3) for hertz in (0.01, 0.1, 1.0)}
     for hertz, run in runs.items():
         assert passed(run), hertz
         for name in FIGURES:
@@ -109,7 +93,7 @@ def test_offset_beyond_the_pins_prints_no_figure(tmp_path):
     run = psrr(tmp_path, offset_v=0.3)
     assert run.returncode != 0
     for name in FIGURES:
-        assert not gives(run, name), name
+        assert not run.gives(name), name
 
 
 # VOID RUNS
@@ -120,7 +104,7 @@ def test_offset_beyond_the_pins_prints_no_figure(tmp_path):
 def test_symmetric_cell_voids_the_run(tmp_path, zero):
     run = psrr(tmp_path, **{zero: 0.0})
     assert run.returncode != 0
-    assert not gives(run, "psrr_db")
+    assert not run.gives("psrr_db")
 
 
 def test_supply_stimulus_that_misses_the_cell_voids_the_run(tmp_path):
@@ -132,7 +116,7 @@ def test_supply_stimulus_that_misses_the_cell_voids_the_run(tmp_path):
     run = psrr(tmp_path, missed)
     assert run.returncode != 0
     assert "stimulus missed the cell" in run.output
-    assert not gives(run, "psrr_db")
+    assert not run.gives("psrr_db")
 
 
 def test_missing_cell_fails(tmp_path):
@@ -141,4 +125,4 @@ def test_missing_cell_fails(tmp_path):
     stand_in.write_text(text[:text.index(".subckt ota ")])
     run = benchkit.run_ota(benchkit.deck("psrr"), SAMPLE, tmp_path, stand_in)
     assert run.returncode != 0 or run.errors()
-    assert not gives(run, "psrr_db")
+    assert not run.gives("psrr_db")

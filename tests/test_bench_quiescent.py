@@ -13,14 +13,6 @@ def quiescent(folder, **params):
     return benchkit.run_ota(benchkit.deck("quiescent"), params, folder)
 
 
-def gives(run, name):
-    try:
-        run.figure(name)
-    except benchkit.BenchError:
-        return False
-    return True
-
-
 def test_currents_by_hand(tmp_path):
     run = quiescent(tmp_path)
     assert run.returncode == 0 and not run.errors()
@@ -33,7 +25,7 @@ def test_offset_beyond_the_pins_prints_no_current(tmp_path):
     run = quiescent(tmp_path, offset_v=0.3)
     assert run.returncode != 0
     for name in FIGURES:
-        assert not gives(run, name), name
+        assert not run.gives(name), name
 
 
 def test_missing_cell_fails(tmp_path):
@@ -43,4 +35,4 @@ def test_missing_cell_fails(tmp_path):
     run = benchkit.run_ota(benchkit.deck("quiescent"), {}, tmp_path, stand_in)
     assert run.returncode != 0 or run.errors()
     for name in FIGURES:
-        assert not gives(run, name), name
+        assert not run.gives(name), name

@@ -1,13 +1,15 @@
 # orchardcells
 
-orchardcells holds the first switched-capacitor integrator of a 3.3 V second-order 1-bit delta-sigma sensor front end on IHP SG13G2 (fs 2.048 MHz, OSR 128, Cs 1 pF). We build it from a reusable library of layout primitives and sign it off over corners, mismatch and extraction. This release carries the layout primitives, the bias block (`bias`), a cascoded constant-gm reference with start-up and mirrored distribution, the OTA (`ota`), a two-stage Miller amplifier with continuous-time CMFB signed off after extraction with wire resistance, and the modulator model with the decimator and FFT path that every SNDR figure goes through. doc/model.md records the model's choice of a1, Vref and the OTA targets, doc/bias.md and doc/ota.md the two cells. The other cells of `first_integrator` are listed in signoff/pending until they are built.
+orchardcells holds the first switched-capacitor integrator of a 3.3 V second-order 1-bit delta-sigma sensor front end on IHP SG13G2 (fs 2.048 MHz, OSR 128, Cs 1 pF). We build it from a reusable library of layout primitives and sign it off over corners, mismatch and extraction. This release carries the layout primitives, the bias block (`bias`), a cascoded constant-gm reference with start-up and mirrored distribution, the OTA (`ota`), a two-stage Miller amplifier with continuous-time CMFB signed off after extraction with wire resistance for gain, loop margins, PSRR over mismatch, supply current and noise against the model, our own guard-ring check, and the modulator model with the decimator and FFT path that every SNDR figure goes through. doc/model.md records the model's choice of a1, Vref and the OTA targets, doc/bias.md and doc/ota.md the two cells, doc/rules.md the guard-ring check. The other cells of `first_integrator` are listed in signoff/pending until they are built.
 
 ## Set-up
 
 | command | what it does |
 |---|---|
 | `make` | builds every view from source into build/ (netlists from the Hdl21 generators, GDS from the klayout.db generators, the model report and its sizing table) |
-| `make test` | runs the unit tests, the build and `signoff run signoff/first_integrator.toml` whole, then prints signoff/pending |
+| `make test` | runs the unit tests, the build, `make check-rings` and `signoff run signoff/first_integrator.toml` whole, then prints signoff/pending |
+| `make check-rings` | builds the GDS and runs our guard-ring check (orchardcells/rules) on every block |
+| `make mc` | runs the psrr bench with 300 mismatch samples at each corner outside CI and writes the worst, mean and spread to build/mc.md |
 
 `make test` is the test command. `make venv` makes the project venv (.venv) from requirements.txt, and `make netlists` rewrites the committed netlists in netlist/ after a change of a generator or of a sizing table. `make model-doc` rewrites doc/model.md and orchardcells/sizing/modulator.toml after a change of the model, and signoff holds both equal to the ones `make model` builds. The Makefile sets PDK=ihp-sg13g2, and PDK_ROOT must point at the kit folder.
 
@@ -34,7 +36,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | orchardcells/schematic | Hdl21 generators that write netlist/ |
 | orchardcells/layout | the kit loader, rules, via stacks, routing and the channel router, guard rings and device-group primitives (mirrors, common-centroid pair, resistor, cap_cmim array) |
 | orchardcells/blocks | block layouts built from the primitives |
-| benches | ngspice decks run by signoff |
+| orchardcells/rules | the guard-ring check |
+| orchardcells/views | writers over sign-off's results, so far the spread of mismatch samples |
+| benches | ngspice decks run by signoff, and the noise bench's post script |
 | signoff | the configuration, the locked limits copy and the list of open items |
 | tests, tests/cases, tests/fixtures, tests/faults | unit tests, our own test inputs, inputs taken from elsewhere, deliberate test bugs |
 | doc | design notes and the design review table |
