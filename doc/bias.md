@@ -65,7 +65,7 @@ We ran `signoff sim signoff/first_integrator.toml startup --corner C` on the ext
 | schematic | 0.058 | 0.079 | 0.111 |
 | extracted, startup_disabled | dead | dead | dead |
 
-The held case sets start_time_us at every corner, 0.05 to 0.07 us behind the 1 us ramp on the extracted cells. On the schematic both ramps settle before VDD passes 90 percent. With both injectors off the held core ends the 160 us run below 0.001 percent of the running current, while the ramps still start it. The extra instance lengthens a run of the deck by about half. Run by hand side by side with the deck before it on the shared machine, it took 111 s at tt, 92 s at slow and 130 s at fast, against 79, 62 and 87 s, and the bench allows 5 minutes.
+The held case sets start_time_us at every corner, 0.05 to 0.07 us behind the 1 us ramp on the extracted cells. On the schematic both ramps settle before VDD passes 90 percent. With both injectors off the held core ends the 160 us run below 0.001 percent of the running current, while the ramps still start it. The extra instance lengthens a run of the deck by about half. Run outside signoff side by side with the deck before it on the shared machine, it took 111 s at tt, 92 s at slow and 130 s at fast, against 79, 62 and 87 s, and the bench allows 5 minutes.
 
 ## Benches
 

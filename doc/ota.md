@@ -231,7 +231,7 @@ For this integrator the plan's reading gives g = 1 and h = 1 + Cp/Ci = 1.042, an
 - The circuit follows the plan's reading. The gain to the input reads 1 within 0.003 percent with ideal switches and within 2.1 percent with the transistor switches, against 5.17 for the withdrawn factor.
 - h carries the wiring alone on both OTAs with ideal switches. The sine sits outside the pins, which move together, so the OTA's input capacitance takes the same charge on both sides and adds nothing to h.
 - With the transistor switches g stays at 1.021 when reltol drops tenfold, but h moves by 0.017, so h is good to about 2 percent there. The residual does not grow with the sine, and the 4 mV sine brings g and pin_ratio closer to 1. We did not trace the excess of 1 to 2 percent further. Charge injection that follows the summing-node voltage and the 10 uV by which the summing nodes miss the 1 mV sine are candidates, neither of them checked.
-- The schematic rows ran the deck with the kit's tt models and the configuration's ngspice options, as the schematic runner of tests/benchkit.py writes them, but ngspice was started by hand, since the runner stops a run after 120 s. The ideal-switch run took 4.8 minutes on one core.
+- The schematic rows ran the deck with the kit's tt models and the configuration's ngspice options, as the schematic runner of tests/benchkit.py writes them, but outside the runner, since the runner stops a run after 120 s. The ideal-switch run took 4.8 minutes on one core.
 - The transistor-switch copy replaces each ideal switch of the integrator by the cell of netlist/ota_bench.spice that loopgain uses, with complementary phases from ideal sources, and keeps the ideal reset. Its three runs took 6.5, 13 and 8.6 minutes in the order of the table.
 - The unit tests run the deck on the stand-in. Cs doubled in a copy of the deck reads 2.00, Ci doubled reads 0.50, and 1 mV between the P half's input and its DAC level shows as 250 uV of drift and leaves the gain at 1. The deck stops with the sine zero or off the pins, with pin_ratio 0.89 but not 0.91, and with a held output 5 mV past either swing edge but not 5 mV inside it.
 
