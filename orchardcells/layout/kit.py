@@ -1,6 +1,7 @@
 import json
 import os
 import sys
+import tempfile
 from functools import lru_cache
 from pathlib import Path
 
@@ -75,7 +76,15 @@ def load_pcells():
     for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # Import with a temporary folder of this process's own. The kit writes and then removes a
+    # preprocessed module under a fixed name in the temporary folder, and parallel builds (the
+    # fault builds of signoff, two CI runs) collide on it with FileNotFoundError.
+    with tempfile.TemporaryDirectory(prefix="sg13g2_pcells_") as private:
+        shared, tempfile.tempdir = tempfile.tempdir, private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
 
     library = db.Library.library_by_name(LIBRARY)
     if library is None:
