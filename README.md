@@ -47,11 +47,11 @@ The locked limits file signoff/first_integrator.limits.toml is a copy of the spe
 
 ## CI
 
-`.ci/run` checks the tools, makes the venv and runs `make test`, printing the wall time of each step. We ran it for this release's content (the bias block and the OTA with their four benches and five faults, the model report and 1,095 unit tests) on clean clones with an empty HOME, once alone on the 8-core machine and once pinned to two cores, one run after the other.
+`.ci/run` checks the tools, makes the venv and runs `make test`, printing the wall time of each step. We ran it for this release's content (the bias block and the OTA with their seven benches, 60 psrr mismatch runs, six faults, the guard-ring check, the model report and 1,227 unit tests) on two clean clones of 94eecdd with an empty HOME at the same time, one pinned to two cores and one to the other six. Both ended green with SIGNOFF OPEN.
 
 | machine | venv | make test | whole |
 |---|---|---|---|
-| 8 cores | 96 s | 629 s | 725 s |
-| `taskset -c 0,1` | 87 s | 897 s | 984 s |
+| `taskset -c 2-7` | 84 s | 821 s | 905 s |
+| `taskset -c 0,1` | 64 s | 1,343 s | 1,407 s |
 
-Of the 897 s on two cores, the benches at the three corners took 293 s and the faults of signoff 462 s. A scratch ngspice run shared the 8-core machine for the first few minutes of its run.
+Of the 1,343 s on two cores, the benches at the three corners took 452 s and the faults of signoff 570 s. The previous release recorded 984 s whole on two cores, alone on the machine.
