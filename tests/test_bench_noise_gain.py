@@ -65,29 +65,23 @@ def test_deck_ratio_follows_the_sizing_table():
 
 
 # PLANTED FACTORS
-def test_doubled_cs_reads_two(tmp_path):
-    # A second Cs on both halves doubles Cs/Ci, while the deck still divides by the table's ratio
+# A second Cs on both halves doubles Cs/Ci and a second Ci halves it, while the deck still divides by
+# the table's ratio, and the direct term carries the wiring over the Ci it sees
+@pytest.mark.parametrize("element, gain, direct", [
+    ("xcs_{side} top_{side} bottom_{side} network_cs", 2.0, 1 + WIRING_FF / CI_FF),
+    ("xci_{side} sum_{side} out{side} network_ci", 0.5, 1 + WIRING_FF / (2 * CI_FF)),
+])
+def test_doubled_capacitor_moves_the_reading(tmp_path, element, gain, direct):
     text = benchkit.deck("noise_gain")
     for side in "pn":
-        old = f"xcs_{side} top_{side} bottom_{side} network_cs\n"
-        text = text.replace(old, old + f"xcs_{side}_twin top_{side} bottom_{side} network_cs\n")
+        old = element.format(side=side)
+        twin = old.replace(f"_{side} ", f"_{side}_twin ", 1)
+        text = text.replace(old + "\n", old + "\n" + twin + "\n")
     assert text.count("_twin") == 2
     run = gain_run(tmp_path, text)
     assert run.returncode == 0
-    assert run.figure("noise_gain") == pytest.approx(2.0, abs=0.02)
-    assert run.figure("direct_gain") == pytest.approx(1 + WIRING_FF / CI_FF, abs=0.005)
-
-
-def test_doubled_ci_reads_half(tmp_path):
-    text = benchkit.deck("noise_gain")
-    for side in "pn":
-        old = f"xci_{side} sum_{side} out{side} network_ci\n"
-        text = text.replace(old, old + f"xci_{side}_twin sum_{side} out{side} network_ci\n")
-    assert text.count("_twin") == 2
-    run = gain_run(tmp_path, text)
-    assert run.returncode == 0
-    assert run.figure("noise_gain") == pytest.approx(0.5, abs=0.005)
-    assert run.figure("direct_gain") == pytest.approx(1 + WIRING_FF / (2 * CI_FF), abs=0.005)
+    assert run.figure("noise_gain") == pytest.approx(gain, abs=0.01 * gain)
+    assert run.figure("direct_gain") == pytest.approx(direct, abs=0.005)
 
 
 def test_drift_leaves_the_gain(tmp_path):
