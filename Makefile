@@ -13,6 +13,7 @@ views: gds model
 	$(PYTHON) -m orchardcells.schematic.bias build/netlist
 	$(PYTHON) -m orchardcells.schematic.ota build/netlist
 	$(PYTHON) -m orchardcells.schematic.network build/netlist
+	$(PYTHON) -m benches.settling_schedule build/benches/settling_stimulus.spice
 
 gds: | $(PYTHON)
 	$(PYTHON) -m orchardcells.blocks.bias build/gds/bias.gds
@@ -23,6 +24,7 @@ netlists: | $(PYTHON)
 	$(PYTHON) -m orchardcells.schematic.bias netlist
 	$(PYTHON) -m orchardcells.schematic.ota netlist
 	$(PYTHON) -m orchardcells.schematic.network netlist
+	$(PYTHON) -m benches.settling_schedule benches/settling_stimulus.spice
 
 # MODULATOR MODEL
 # The search of the paper's case takes most of the minute this costs

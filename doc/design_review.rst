@@ -1,9 +1,9 @@
 Design review
 =============
 
-This note restates in our own words the findings R1 to R13 from the findings table of the design review of the plan, the five cases of a second review of the plan, and the findings R14 to R18 of the review of the OTA step. In Table 1 the id and severity are those of the review, the failing case gives the numbers that matter, the fix is the one the architecture plan now carries (sections Operation, The OTA, Verification, Faults and CI), and "covered by" names the test or run that holds the fix with its state in this release. A test that is not built yet is still named, and it stays in signoff/pending under the key given until its part is built.
+This note restates in our own words the findings R1 to R13 from the findings table of the design review of the plan, the five cases of a second review of the plan, the findings R14 to R18 of the review of the OTA step, and the findings R19 to R23 of the review of the integrator step. In Table 1 the id and severity are those of the review, the failing case gives the numbers that matter, the fix is the one the architecture plan now carries (sections Operation, The OTA, Verification, Faults and CI), and "covered by" names the test or run that holds the fix with its state in this release. A test that is not built yet is still named, and it stays in signoff/pending under the key given until its part is built.
 
-So far we have built the bias block with its startup and operating-point benches, the layout primitives with the common-centroid pair and the cap_cmim array, the OTA with its openloop, loopgain, psrr, quiescent and noise benches and the noise-gain transient (doc/ota.md), the own guard-ring check (doc/rules.md), the cut_spacing, startup_holds_core_off, startup_disabled, guard_ring_removed and the two Miller faults, the modulator model (doc/model.md) and the decimator and FFT path (orchardcells/dsp). Any other test named below is pending unless its row says built.
+So far we have built the bias block with its startup and operating-point benches, the layout primitives with the common-centroid pair and the cap_cmim array, the OTA with its openloop, loopgain, psrr, quiescent, noise and settling benches and the noise-gain transient (doc/ota.md), the own guard-ring check (doc/rules.md), the cut_spacing, startup_holds_core_off, startup_disabled, guard_ring_removed, tail_mirror_halved and the two Miller faults, the modulator model (doc/model.md) and the decimator and FFT path (orchardcells/dsp). Any other test named below is pending unless its row says built.
 
 Findings of the design review
 -----------------------------
@@ -21,7 +21,7 @@ Findings of the design review
      - critical
      - With a1 = 0.5 the ideal loop's first-integrator state peaks at 1.37 Vref,diff at -6 dBFS and 1.59 Vref,diff at -3 dBFS, so each output would swing from 0.63 V to 2.67 V. At 3.0 V the PMOS driver keeps only 0.33 V, and clipping at 1.0 Vref,diff drops SNDR from 84 dB to 41 dB.
      - a1 = 1/3 with Ci = 3 pF (12 units), and the second integrator rescaled so the bitstream is unchanged. The state then peaks at 0.91 Vref,diff, or 0.97 V to 2.33 V per side. The settling bench adds a step that starts at the swing edge.
-     - Model test of the state peak at -6 and -3 dBFS, built (tests/test_dsp_loops.py and tests/test_model_point.py). On 2^18 clocks the ideal loop peaks at 1.355 and 1.582 Vref,diff for a1 = 0.5 and at 0.903 for a1 = 1/3. The model then chose a1 = 1/4 (Ci = 4 pF, 16 units) for the least OTA current, with a -3 dBFS swing of 0.59 V per side (doc/model.md, section Candidates). Edge step of the settling bench, not built yet, pending as ``unbuilt:bench:settling``. SNDR at the slow corner, not built yet, pending as ``unbuilt:bench:sndr``.
+     - Model test of the state peak at -6 and -3 dBFS, built (tests/test_dsp_loops.py and tests/test_model_point.py). On 2^18 clocks the ideal loop peaks at 1.355 and 1.582 Vref,diff for a1 = 0.5 and at 0.903 for a1 = 1/3. The model then chose a1 = 1/4 (Ci = 4 pF, 16 units) for the least OTA current, with a -3 dBFS swing of 0.59 V per side (doc/model.md, section Candidates). Settling bench, built, with a step to the swing edge (+0.85 V to +1.6 V) and one from it, 232.9 and 228.5 ns at slow after extraction. SNDR at the slow corner, not built yet, pending as ``unbuilt:bench:sndr``.
    * - R2
      - critical
      - CI could not end within 60 minutes. A 46-device hv proxy of the loop without parasitics took 94 ms per clock cycle on one core, so the 8,704 cycles first planned cost about 14 minutes per corner before extraction adds nodes, and the bounce bench had no budget at all.
@@ -86,7 +86,7 @@ Findings of the design review
 Cases of the second review
 --------------------------
 
-Case 1 is handled in this release. Cases 2 to 5 belong to parts that are not built yet, so each rule is written into the description of the pending row of that part. Nothing in cases 2 to 5 has been simulated yet.
+Cases 1 and 4 are handled in this release, case 4 for the settling bench alone. Cases 2, 3 and 5 and the rest of case 4 belong to parts that are not built yet, so each rule is written into the description of the pending row of that part. Nothing in cases 2, 3 and 5 has been simulated yet.
 
 .. list-table:: Table 2. Cases of the second review
    :header-rows: 1
@@ -111,7 +111,7 @@ Case 1 is handled in this release. Cases 2 to 5 belong to parts that are not bui
    * - 4
      - The settling and SNDR benches leave out the next-stage load. The OTA sees about 1.1 pF instead of 1.6 pF and its second pole sits near 40 MHz instead of 29 MHz, so the benches see a faster amplifier than the modulator has.
      - At least 0.5 pF per side on OUTP and OUTN in the settling, sndr, bounce and tracking benches.
-     - not built yet, pending as ``unbuilt:bench:settling``, ``unbuilt:bench:sndr``, ``unbuilt:bench:bounce`` and ``unbuilt:bench:tracking``
+     - Settling bench, built, with a 0.5 pF cap_cmim load on each output. The others are not built yet, pending as ``unbuilt:bench:sndr``, ``unbuilt:bench:bounce`` and ``unbuilt:bench:tracking``.
    * - 5
      - The bounce_noise_rise row of the specification (section STRETCH ROWS). A bounce synchronous with the clock aliases to DC and passes the row whatever the coupling.
      - The 50 mV bounce is defined with a component at fs + 7 kHz, which aliases into the band clear of the 1.5 kHz tone and its harmonics. 7 kHz is bin 14 of a 4096-cycle record, one bin from HD5 at 7.5 kHz, so the bounce bench counts the rise over the whole band rather than at one bin.
@@ -142,7 +142,7 @@ The review of the OTA step gives its findings R14 to R18 in the same form. In Ta
      - major
      - With Rz placing its zero on the second pole, a 400 uS second stage keeps 87 to 94 degrees and 63 to 75 degrees with Cc halved, so miller_cap_halved would be missed, and the halved-tail prediction used a slow current factor of 0.57.
      - Size the second stage for power, and record the predicted halved-Cc margin and halved-tail settling per corner before the faults run.
-     - In our scratch runs the phase margin stayed above 60 degrees for every second-stage current down to 7 uA a side, so settling set the current (38 uA a side at tt, doc/ota.md, section Sizing against the model). For the first sizing of 14 sinks the predicted halved-Cc margins from the schematic were 61.7, 64.0 and 59.0 degrees, recorded before its fault ran, and the extracted fault runs read 51.6, 54.1 and 49.0 degrees. The final 16 sinks read 64.1, 66.5 and 61.3 degrees on the schematic and 53.4, 56.0 and 50.7 degrees in the extracted fault run, so the catch at every corner rests on the extraction. The halved-tail prediction waits for the settling bench, pending as ``unbuilt:fault:tail_mirror_halved``.
+     - In our scratch runs the phase margin stayed above 60 degrees for every second-stage current down to 7 uA a side, so settling set the current (38 uA a side at tt, doc/ota.md, section Sizing against the model). For the first sizing of 14 sinks the predicted halved-Cc margins from the schematic were 61.7, 64.0 and 59.0 degrees, recorded before its fault ran, and the extracted fault runs read 51.6, 54.1 and 49.0 degrees. The final 16 sinks read 64.1, 66.5 and 61.3 degrees on the schematic and 53.4, 56.0 and 50.7 degrees in the extracted fault run, so the catch at every corner rests on the extraction. The halved-tail prediction, recorded before its fault ran, is no working point at any corner, and the fault tripped the settling bench's start guard at every corner (Table 4, R19).
    * - R16
      - major
      - .noise in the phase-2 network referred to the DAC source reads the OTA noise through Cs/Ci, and a sampled variance integrated at the output carries 1/beta squared, so the noise_model row either fails or invites the withdrawn noise gain back.
@@ -158,3 +158,43 @@ The review of the OTA step gives its findings R14 to R18 in the same form. In Ta
      - With a 1 Hz servo the servo loop still has a loop gain of about 0.2 at 10 kHz, so a gain read against the stimulus is 1.9 dB high there and 0 to 3 dB off at 1 Hz.
      - Read every gain against the differential voltage at the OTA's input pins. A tenfold change of the servo corner must move no figure by more than 0.1 dB.
      - Openloop bench, built, reads every gain at the pins. tests/test_bench_openloop.py runs it with the servo corner at 0.1 Hz and at 1 Hz, on the stand-in and on the schematic ``ota`` at tt, where dc_gain_db, the edge gains and gbw_mhz agree to the printed digits. The psrr bench reads its gains at the pins too, and takes the servo's share off each supply and common-mode response with the differential gain. tests/test_bench_psrr.py runs it on the stand-in with the servo corner at 0.01, 0.1 and 1 Hz, and every figure agrees within 0.1 dB.
+
+Findings of the review of the integrator step
+---------------------------------------------
+
+The review of the integrator step gives its findings R19 to R24 in the same form. This release covers R19 to R23 with the settling bench on the extracted OTA in its switched network. R24 belongs to the corner crossings and stays with ``unbuilt:part:crossings``.
+
+.. list-table:: Table 4. Findings R19 to R23
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R19
+     - critical
+     - With the tail halved, the fixed first-stage loads already take the 0.75 of the core current that each side gets, so the OTA has no working point at any corner, both outputs at ground. A settling bench that stops on a wrong step voids the run, and a void catches no fault.
+     - A step more than 2 percent off, or one that never enters its band, prints settle_ns as the stretched phase, 1000 ns, and the step error is a figure of its own with an own row at 2 percent. The fault's prediction is no working point at any corner.
+     - Settling bench, built. A start off the running state, or a step more than 2 percent off, prints 1000 ns (tests/test_bench_settling.py, the dead-amplifier, step-error and start-guard cases). tail_mirror_halved tripped the start guard at all three corners on the schematic and after extraction, as predicted, and its fault run printed 1000 ns at every corner. signoff counts no catch while the row fails at slow without the fault, so the fault is pending as ``first_integrator:faults:tail_mirror_halved`` (doc/ota.md, section Settling, The tail fault).
+   * - R20
+     - critical
+     - With the real switch cells the schematic step to the swing edge took 231.5 ns at slow. The DAC edge kicks the output 0.77 V the wrong way through Ci, so the OTA slews about 1.5 V at 16 to 18 V/us.
+     - Build the settling bench on the extracted OTA in its switched network first, then redesign the OTA for slew until slow keeps 20 ns in hand.
+     - Settling bench, built, on the extracted OTA with wire resistance. It reads 170.3, 232.9 and 104.1 ns at tt, slow and fast, with a kick of 0.71 V and 16.7 V/us at slow, so the row is missed at slow and stays in signoff/pending with its figures. The redesign for slew is the next step.
+   * - R21
+     - major
+     - With the reset across Ci closed and phase 1 on, the network has a second operating point with the pair off, which Newton finds at tt and fast and which meets the current row.
+     - 1 MOhm from each summing node to VCM while the reset is closed, and guards on the output and summing-node common modes and on TAIL in the quiescent and settling decks.
+     - Settling bench, built, with the 1 MOhm paths and the guards. After extraction Newton still landed on the dead point at fast with the paths and the hints, where the guard stopped the run. The deck now searches the operating point with optran, which found the running state at every corner, 1.638 to 1.644 V at the outputs. The quiescent bench moves onto first_integrator with that cell, pending as ``unbuilt:bench:quiescent_integrator``.
+   * - R22
+     - major
+     - Three steps at three corners in runs of their own, with the tail fault repeating them, would not fit the CI time, and the sndr budget's 94 ms a clock is 16 to 80 times too low.
+     - One transient a corner of about 27 clocks for all three steps, the time step chosen once against a fine run, and the extracted cost per clock measured on 2 cores with and without KLU and a step limit.
+     - Settling bench, built, one transient of 25.9 clocks a corner. A 1 ns limit with KLU follows runs limited to 0.2 ns within 0.1 ns and 0.02 percent, at 6.5 s a clock on two cores, against 44.6 s for the 0.2 ns limit with the default solver and 2.7 s for a 20 ns limit, which read 7.7 ns late (doc/ota.md, section Step control and cost). The README records the CI time with the bench and the fault.
+   * - R23
+     - minor
+     - The largest 2 ns rate is taken during the recovery from the wrong-way kick, 63.4 V/us at tt against 30.5 V/us after the output passes its start, so the slew stretch row would read met at slow.
+     - Count the rate only after the output has passed its pre-step value in the step's direction, and hold it once against the mean rate between 30 and 70 percent.
+     - Settling bench, built. The post script counts from the last pass of the pre-step value (tests/test_bench_settling.py, the hand case with a recovery at twice the slew). After extraction the least rates read 29.1, 16.7 and 47.7 V/us against mean rates of 23.5, 13.6 and 39.2 V/us and ITAIL/Cc of 26.0, 17.1 and 39.4 V/us.

@@ -218,8 +218,17 @@ SCHEMATIC_CELLS = [ROOT / "netlist" / "bias.spice", ROOT / "netlist" / "ota.spic
 SIGNOFF_CONFIGURATION = ROOT / "signoff" / "first_integrator.toml"
 
 
+def signoff_options() -> str:
+    """The ngspice options line that sign-off puts in every deck."""
+    return ".option " + tomllib.loads(SIGNOFF_CONFIGURATION.read_text())["spice"]["options"]
+
+
+def with_signoff_options(text: str) -> str:
+    title, _, body = text.partition("\n")
+    return f"{title}\n{signoff_options()}\n{body}"
+
+
 def run_schematic_ota(text: str, folder: Path) -> Run:
     """Run an OTA deck at tt on the committed bias and OTA netlists, with sign-off's ngspice options."""
-    options = tomllib.loads(SIGNOFF_CONFIGURATION.read_text())["spice"]["options"]
-    lines = ota_models() + [f".option {options}"] + [f".include {cell}" for cell in SCHEMATIC_CELLS]
+    lines = ota_models() + [signoff_options()] + [f".include {cell}" for cell in SCHEMATIC_CELLS]
     return simulate(text, "\n".join(lines) + "\n", folder)

@@ -80,7 +80,7 @@ The openloop bench prints the tail node and the first-stage drains (tail_v, o1p_
 - Each summing node of loopgain also has 1 MOhm to VCM, for the phase-1 reset. Without it Newton finds a second operating point with the pair off and both outputs at ground at every corner, and the summing nodes' common mode follows the outputs' at low frequency. The OTA's input-to-output common-mode gain with the CMFB open is 23 to 26 dB in the schematic and 28 to 39 dB after extraction at 10 Hz, so through a 1 GOhm path alone the CM return ratio turns its sign below a few Hz, a loop that the reset breaks every clock in the integrator. The path's 30 kHz corner sits more than two decades below both crossovers.
 - benches/psrr.sp holds the outputs at the centre as openloop does and runs three single-point AC analyses at 10 kHz, one each with the differential stimulus, an input common-mode stimulus and the supply. It reads the differential gain at the pins, takes the servo's share (that gain times the differential voltage the servo puts on the pins) off the other two responses, and prints psrr_db (differential gain over the supply's differential response), cmrr_db, supply_dm_db and supply_cm_db, the supply's gain to the output common mode. A run whose supply response, differential or common mode, or whose common-mode-to-differential response is exactly zero stops without a figure, since the stimulus missed the cell (R5).
 - benches/quiescent.sp holds the same centre and reads the current of each block from a VDD source of its own, printing bias_current_ua, ota_current_ua (CMFB included) and their sum supply_current_ua. It moves to `first_integrator` when that cell exists.
-- benches/noise.sp and benches/noise_gain.sp are described in the sections Noise and Noise gain to the input.
+- benches/noise.sp and benches/noise_gain.sp are described in the sections Noise and Noise gain to the input, and benches/settling.sp in the section Settling.
 - Newton at slow needs `.option abstol=1e-11` in loopgain (the 0.1 nA of the 1 GOhm paths) and hints on the inner nets in both decks. Without them ngspice falls back on a transient operating point that has not settled. Both decks stop with an error rather than print a figure from an operating point away from its target.
 
 ## Results
@@ -150,6 +150,7 @@ The miller_cap_halved patch gives each Miller capacitor 5 units instead of 10 in
 - We first predicted the fault for the 14-sink OTA, before its fault ran: 61.7, 64.0 and 59.0 degrees differential and 42.6, 46.0 and 38.8 degrees common mode on the schematic. Its extracted fault run then read 51.6, 54.1 and 49.0 degrees. The table's schematic figures for the 16-sink OTA were run after its fault run.
 - miller_cap_halved must fail spec:phase_margin and is caught at all three corners after extraction. On the schematic the 16-sink OTA keeps 61 to 67 degrees with Cc halved and would survive, so the catch rests on the 10 degrees the extraction costs. This is R15's concern, and with Rz on the second pole the second-stage current moves the halved-Cc margin little.
 - miller_cap_halved_cm applies the same patch and must fail spec:cm_phase_margin, since the Miller capacitors compensate the common-mode loop too. It is caught at all three corners.
+- tail_mirror_halved halves the first-stage tail and must fail spec:settling. Its prediction and runs are in section Settling, under The tail fault.
 
 ## Noise
 
@@ -235,14 +236,71 @@ For this integrator the plan's reading gives g = 1 and h = 1 + Cp/Ci = 1.042, an
 - The transistor-switch copy replaces each ideal switch of the integrator by the cell of netlist/ota_bench.spice that loopgain uses, with complementary phases from ideal sources, and keeps the ideal reset. Its three runs took 6.5, 13 and 8.6 minutes in the order of the table.
 - The unit tests run the deck on the stand-in. Cs doubled in a copy of the deck reads 2.00, Ci doubled reads 0.50, and 1 mV between the P half's input and its DAC level shows as 250 uV of drift and leaves the gain at 1. The deck stops with the sine zero or off the pins, with pin_ratio 0.89 but not 0.91, and with a held output 5 mV past either swing edge but not 5 mV inside it.
 
+## Settling
+
+benches/settling.sp runs the extracted bias and OTA in the integration network of netlist/ota_bench.spice, now clocked. Each half has its phase-1 gates (PH1D on the input, PH1 from the summing side of Cs to VCM), its phase-2 gates (PH2D on the DAC side, PH2 to the summing node) and two D-selected DAC switches, a PMOS to REFP and an NMOS to REFN. D high gives the INP half REFP and the INN half REFN. The Cs, Ci, wiring and 0.5 pF load capacitors are the cap_cmim of loopgain, and CMFB_OUT is joined to CMFB_IN as in first_integrator. The phases, D and the input come from ideal sources with 1 ns edges, scaled from a clock supply of their own. benches/settling_schedule.py holds the phase table of the plan and writes the sources into benches/settling_stimulus.spice, which `make` rebuilds and signoff holds equal to the committed file.
+
+- Until 50 ns the deck shorts each Ci and gives each summing node 1 MOhm to VCM, with phase 1 on, so the state starts at zero. Newton still landed on the state with the pair off at fast after extraction, so the deck searches its operating point with `optran`, a pseudo-transient from the hints, which found the running state at every corner (R21). signoff notes that this operating point came from ngspice's transient fallback, and the guards below are what hold it.
+- The start is held to its guards before the transient. The output and summing-node common modes must lie within 0.1 V of VCM, the outputs within 0.1 V of each other, and the OTA's TAIL above 0.3 V. A start that misses them writes its values and runs no transient, and the post script prints the failed step (settle_ns 1000, step_error_pct 100, slew 0), so a dead amplifier fails the row rather than voiding the run (R19).
+- Sixteen clocks at zero input with D alternating come first. Then one transient runs the three full-scale steps of 0.75 V, each with its phase 2 stretched to 1 us and its start set by clocked cycles: through zero (-0.375 V to +0.375 V), to the swing edge (+0.85 V to +1.6 V) and from it (+1.6 V to +0.85 V). The run is 12.65 us, 25.9 clock periods (R22).
+- The post script benches/settling_figures.py reads each step from the 50 percent point of PH2. settle_ns is the worst of the three last entries into a band of 0.75 mV around the value 1 us later, and a step more than 2 percent off 0.75 V reads 1000 ns. slew_v_per_us is the least of the three largest 2 ns rates in the step's direction, counted after the output has passed its pre-step value for the last time (R23), and slew_mean_v_per_us the least mean rate between 30 and 70 percent of the step. It also prints the step error and the wrong-way kick of each step, and the output and summing-node common modes from VCM at the end of the last phase 2 that is not stretched.
+- Own rows hold the step error to 2 percent and the two common modes to 50 mV and 100 mV.
+
+Figures from `signoff sim signoff/first_integrator.toml settling --corner tt,slow,fast` on this release's content, extracted with wire resistance.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| settle_ns, worst of three | 170.3 | 232.9 | 104.1 |
+| through zero, to the edge, from the edge (ns) | 129.1, 168.4, 170.3 | 220.5, 232.9, 228.5 | 104.1, 103.5, 103.8 |
+| slew_v_per_us, least of three | 29.1 | 16.7 | 47.7 |
+| slew_mean_v_per_us, least of three | 23.5 | 13.6 | 39.2 |
+| ITAIL/Cc with 50 fF of wiring across Cc (V/us) | 26.0 | 17.1 | 39.4 |
+| step_error_pct, worst | 0.014 | 0.016 | 0.017 |
+| kick, wrong way (V) | 0.71 | 0.71 | 0.69 |
+| output_cm_offset_mv | 3.6 | 5.2 | 4.7 |
+| summing_cm_offset_mv | 1.9 | 2.8 | 0.4 |
+
+- The settling row (200 ns) is missed at slow by 33 ns and met at tt and fast. The slew stretch row (50 V/us) is missed at every corner.
+- At slow the step to the edge goes as follows. The DAC edge kicks the differential output 0.71 V the wrong way through Ci. The OTA is back at its start after 39 ns, reaches 99 percent of the step at 94 ns, overshoots by 170 mV at 121 ns and rings into the band at 183 ns. A hump of 1.0 mV at 213 ns then holds it out of the band until 233 ns. At tt and fast the overshoot is 120 to 146 mV, and the late hump of 0.8 to 2.7 mV decides the last entry there too.
+- The slew follows the first stage. The tail's 14.3, 10.3 and 19.7 uA (3 times ITAIL at the core currents of doc/bias.md) into 0.55, 0.60 and 0.50 pF per side give ITAIL/Cc of the table, within 12 percent of the largest rate at tt and slow and of the mean rate at fast. The largest 2 ns rate at fast reads 21 percent above ITAIL/Cc.
+- The summing nodes hold their common mode through the switched Cs alone once the reset opens, 2.8 mV from VCM at worst.
+- The one-pole model of the plan, run from the time the output passes its start (kick recovery, then slew at the measured rate down to the knee SR tau and a tail with tau = 1/(2 pi f_c) from loopgain's crossover), gives 101, 133 and 79 ns for the step through zero against 129, 221 and 104 ns. It leaves out the overshoot after the slew and the late hump, which take 22 to 40 percent of the time.
+
+### Step control and cost
+
+We chose the step once at tt after extraction, against runs limited to 0.2 ns. Each run below ran alone on two cores (taskset) of the 8-core machine with other runs on the other cores, from a copy of one signoff run folder.
+
+| step limit | solver | wall time (s) | per clock (s) | settle_ns | slew_v_per_us |
+|---|---|---|---|---|---|
+| 0.2 ns | default | 1,155 | 44.6 | 170.14 | 29.13 |
+| 0.2 ns | KLU | 518 | 20.0 | 170.15 | 29.12 |
+| 1 ns | default | 354 | 13.7 | 170.21 | 29.12 |
+| 1 ns | KLU | 168 | 6.5 | 170.24 | 29.12 |
+| 5 ns | KLU | 79 | 3.1 | 171.49 | 29.50 |
+| 20 ns | default | 152 | 5.9 | 177.80 | 29.00 |
+| 20 ns | KLU | 71 | 2.7 | 177.80 | 29.26 |
+
+- The deck uses a 1 ns limit with KLU, 0.1 ns and 0.02 percent from the fine runs. KLU and the default solver agree within 0.1 ns at both limits, the comparison that the kit's warning on KLU asks for. A 5 ns limit keeps within 2 ns and 2 percent at tt by 0.7 ns and 0.7 percent only.
+- A 20 ns limit leaves the step to ngspice's truncation-error control and the breakpoints of the sources, and it reads 7.7 ns late, because the late hump grazes the band and the coarse points move its last entry.
+- The sndr bench must run 5,120 clocks a corner. At 6.5 s a clock that is 9.2 hours a corner on one core, and even at the 2.7 s of the coarsest run 3.8 hours. The 8 minutes a corner of the plan's CI budget would need under 0.1 s a clock, 27 times less than the cheapest run here. The sndr bench cannot run the extracted transistor integrator over its record in CI, and its plan must change before it is built.
+- As a second measurement, ngspice's own `meas ... when ... cross=last` on the same quantity in a second run of the deck read 129.03, 168.35 and 170.23 ns at tt, against 129.03, 168.34 and 170.24 ns from the post script.
+
+### The tail fault
+
+tail_mirror_halved (tests/faults/tail_mirror_halved.patch) gives the tail 3 units over its 2-unit diode instead of 6 in the sizing table, so the tail and its cascode both halve in the schematic and the layout. The patched GDS builds and extracts.
+
+- Prediction, recorded before the fault's bench ran. The tail then carries 1.5 times ITAIL, 0.75 a side, which the fixed loads (3 units on the 2-unit IPLOAD diode at 0.5 times the core current) already take, so the CMFB loads get no share. The bias's IPLOAD/ITAIL ratio is 0.502, 0.500 and 0.504 at tt, slow and fast, and the tail's drain sits below its diode's, so the balance tips against the pair at every corner. The first stage rises, the drivers turn off and both outputs fall to ground, with the summing nodes following through the reset. No working point at any corner (R19).
+- Result. The start guard trips at all three corners on the schematic and after extraction, with the outputs at 4.3 to 5.0 mV, TAIL below 0.3 mV and CMFB_IN 0.06 to 0.47 V below VDD after extraction. With both inputs forced at VCM in a scratch operating point the outputs stay at ground, so this is no dead Newton state.
+- In the fault run of `signoff run` the post script printed settle_ns 1000, step_error_pct 100 and the outputs 1.645 V below VCM at all three corners. signoff still counts no catch, because the settling row fails at slow without the fault too. The fault stays in signoff/pending as `first_integrator:faults:tail_mirror_halved` until the redesigned OTA meets the row.
+
 ## Weaknesses
 
-- Settling is the OTA's weakest figure and no project bench measures it yet. The scratch transient with ideal switches settles the extracted OTA's steps in 142 to 157 ns at slow, which leaves 35 to 50 ns after the PH2D lag. The settling bench of step 5, with the switch cells and the clock edges, decides.
+- Settling misses its row at slow by 33 ns, and slew misses its stretch row at every corner (section Settling). The late hump of about 1 mV grazes the 0.75 mV band at every corner, so settle_ns jumps by tens of ns with small changes, as the 20 ns step limit showed.
 - The model sized Cc = 0.8 pF with gm/Id = 9 and predicted 125, 158 and 99 ns. Our pair runs near gm/Id = 13 and we chose Cc = 0.5 pF, so the model's settling and halved-tail figures do not describe this OTA, and we did not rerun the model with our sizes.
 - The common-mode margin at fast is 52.1 degrees, 7.1 degrees above its row.
 - gbw_mhz is read with the 0.5 pF next-stage load alone and lies above the Rz zero, so it is not the model's gm1/(2 pi Cc). The loop's crossover over beta (about 0.75) is the closer figure, 18 to 26 MHz after extraction.
 - The output common mode sits 6 to 12 mV below VCM after extraction (cm_miss_mv), set by the CMFB amplifier's low gain against the small mismatch between the tail current and the loads. The tail diode is not cascoded, so its drain sits higher than the tail's.
-- The CM return ratio depends on the bench's reset path. With the 1 GOhm across Ci alone (schematic, before the tail had its cascode), and with 10 MOhm to VCM after extraction at slow, it turned its sign at low frequency, and the OTA's input-to-output common-mode gain with the CMFB open rose from 26 dB to 39 dB at slow with extraction. The real integrator breaks that path every phase 1, and no bench yet shows it in a switched run.
+- The CM return ratio depends on the bench's reset path. With the 1 GOhm across Ci alone (schematic, before the tail had its cascode), and with 10 MOhm to VCM after extraction at slow, it turned its sign at low frequency, and the OTA's input-to-output common-mode gain with the CMFB open rose from 26 dB to 39 dB at slow with extraction. The settling bench shows the switched integrator holding the summing nodes' common mode within 2.8 mV of VCM without that path.
 - Newton at slow needs the hints and the abstol above, and the hints are fixed levels of the three corners. A crossing may need its own.
 - The cell has no VCN and VCP ports, against the issue's port list (see Ports).
 - Magic extracts each rppd body as a node of its own with capacitance only. A lone kit rppd PCell does the same, so the resistor primitive is not the cause, and nothing was mended. With "rc" the kit's rppd model drops part of its body capacitance (postsim=1) while Magic's body node keeps it, about 0.56 fF for each segment 1 um wide.
