@@ -197,4 +197,4 @@ The review of the integrator step gives its findings R19 to R24 in the same form
      - minor
      - The largest 2 ns rate is taken during the recovery from the wrong-way kick, 63.4 V/us at tt against 30.5 V/us after the output passes its start, so the slew stretch row would read met at slow.
      - Count the rate only after the output has passed its pre-step value in the step's direction, and hold it once against the mean rate between 30 and 70 percent.
-     - Settling bench, built. The post script counts from the last pass of the pre-step value (tests/test_bench_settling.py, the hand case with a recovery at twice the slew). After extraction the least rates read 29.1, 16.7 and 47.7 V/us against mean rates of 23.5, 13.6 and 39.2 V/us and ITAIL/Cc of 26.0, 17.1 and 39.4 V/us.
+     - Settling bench, built. The post script counts from the last pass of the pre-step value (tests/test_bench_settling.py, the closed-form case with a recovery at twice the slew). After extraction the least rates read 29.1, 16.7 and 47.7 V/us against mean rates of 23.5, 13.6 and 39.2 V/us and ITAIL/Cc of 26.0, 17.1 and 39.4 V/us.

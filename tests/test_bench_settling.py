@@ -122,7 +122,7 @@ def printed(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
 
 
-def hand_settle(shape):
+def closed_form_settle(shape):
     """Pass time, the linear part, and the tail from S tau down to the band."""
     passed = shape.edge_ns + shape.kick / shape.recovery
     linear = (shape.change - shape.slew * shape.tau_ns) / shape.slew
@@ -196,20 +196,20 @@ def test_stimulus_file_is_what_the_schedule_writes():
     assert (benchkit.ROOT / "benches" / "settling_stimulus.spice").read_text() == schedule.stimulus()
 
 
-# ONE STEP BY HAND
-def test_step_with_kick_slew_and_tail_by_hand(tmp_path):
+# ONE STEP IN CLOSED FORM
+def test_step_with_kick_slew_and_tail_in_closed_form(tmp_path):
     shape = Shape()
     values, notes = figures.figures(write_run(tmp_path, {label: shape for label in LABELS}))
     assert notes == []
-    assert hand_settle(shape) == pytest.approx(60.33, abs=0.01)
+    assert closed_form_settle(shape) == pytest.approx(60.33, abs=0.01)
     for label in LABELS:
-        assert values[f"settle_{label}_ns"] == pytest.approx(hand_settle(shape), abs=0.02)
+        assert values[f"settle_{label}_ns"] == pytest.approx(closed_form_settle(shape), abs=0.02)
         # The recovery from the kick runs at twice the slew and is not counted (R23)
         assert values[f"slew_{label}_v_per_us"] == pytest.approx(shape.slew * 1e3, rel=1e-6)
         assert values[f"slew_mean_{label}_v_per_us"] == pytest.approx(shape.slew * 1e3, rel=1e-6)
         assert values[f"kick_{label}_v"] == pytest.approx(shape.kick, rel=1e-9)
         assert values[f"step_error_{label}_pct"] == pytest.approx(0, abs=1e-6)
-    assert values["settle_ns"] == pytest.approx(hand_settle(shape), abs=0.02)
+    assert values["settle_ns"] == pytest.approx(closed_form_settle(shape), abs=0.02)
 
 
 @pytest.mark.parametrize("ratio", [0.98, 1.02])
@@ -217,7 +217,7 @@ def test_late_bump_just_inside_and_just_outside_the_band(tmp_path, ratio):
     shape = Shape(bump=ratio * BAND_V)
     values, _ = figures.figures(write_run(tmp_path, {"to_edge": shape}))
     # Outside, the last entry is where the bump's falling side meets the band
-    expected = hand_settle(shape) if ratio < 1 else shape.bump_ns + 1 - 1 / ratio
+    expected = closed_form_settle(shape) if ratio < 1 else shape.bump_ns + 1 - 1 / ratio
     assert values["settle_to_edge_ns"] == pytest.approx(expected, abs=0.01)
     assert values["settle_ns"] == pytest.approx(expected, abs=0.01)
 
@@ -228,7 +228,7 @@ def test_step_error_beside_the_limit(tmp_path, error_pct):
     values, _ = figures.figures(write_run(tmp_path, {"to_edge": shape}))
     assert values["step_error_to_edge_pct"] == pytest.approx(error_pct, abs=1e-6)
     assert values["step_error_pct"] == pytest.approx(error_pct, abs=1e-6)
-    settle = hand_settle(shape) if error_pct < 2 else schedule.STRETCHED_NS
+    settle = closed_form_settle(shape) if error_pct < 2 else schedule.STRETCHED_NS
     assert values["settle_to_edge_ns"] == pytest.approx(settle, abs=0.02)
     assert values["settle_ns"] == pytest.approx(settle, abs=0.02)
     assert values["slew_to_edge_v_per_us"] == pytest.approx(shape.slew * 1e3, rel=1e-6)
@@ -247,7 +247,7 @@ def test_worst_and_least_of_three_in_both_orders(tmp_path, order):
     tail = LABELS[order.index(SLOW_TAIL)]
     slew = LABELS[order.index(SLOW_SLEW)]
     assert values["settle_ns"] == values[f"settle_{tail}_ns"]
-    assert values["settle_ns"] == pytest.approx(hand_settle(SLOW_TAIL), abs=0.02)
+    assert values["settle_ns"] == pytest.approx(closed_form_settle(SLOW_TAIL), abs=0.02)
     assert values["settle_ns"] > max(values[f"settle_{label}_ns"] for label in LABELS if label != tail) + 1
     assert values["slew_v_per_us"] == values[f"slew_{slew}_v_per_us"] == pytest.approx(20.0, rel=1e-6)
     assert values["slew_mean_v_per_us"] == values[f"slew_mean_{slew}_v_per_us"] == pytest.approx(20.0, rel=1e-6)
@@ -341,7 +341,7 @@ def test_post_prints_every_figure_as_signoff_runs_it(healthy_run):
     assert done.returncode == 0, done.stderr
     values = printed(done.stdout)
     assert len(values) == len(done.stdout.splitlines()) == 4 + 5 * 3 + 2
-    assert values["settle_ns"] == pytest.approx(hand_settle(Shape()), abs=0.02)
+    assert values["settle_ns"] == pytest.approx(closed_form_settle(Shape()), abs=0.02)
 
 
 def garble_steps(folder, case):
@@ -492,3 +492,25 @@ def test_stand_in_start_off_the_running_state(tmp_path):
     values = printed(done.stdout)
     assert values["settle_ns"] == 1000 and values["step_error_pct"] == 100
     assert values["output_cm_offset_mv"] == pytest.approx(200, rel=0.05)
+
+
+# START GUARDS
+# The stand-in's output common mode follows its CMFB offset and its TAIL sits at 0.75 V, so each guard
+# is tried just inside and just outside its limit
+@pytest.mark.parametrize("offset_v, held", [(0.095, True), (0.105, False)])
+def test_common_mode_guard_beside_its_limit(tmp_path, offset_v, held):
+    run = benchkit.run_ota(benchkit.with_signoff_options(benchkit.deck("settling")), {"cm_offset_v": offset_v}, tmp_path)
+    assert run.returncode == 0 and not run.errors()
+    assert figures.read_start(tmp_path).held == held
+    assert (tmp_path / "steps.txt").exists() == held
+
+
+@pytest.mark.parametrize("least_v, held", [(0.74, True), (0.76, False)])
+def test_tail_guard_beside_its_limit(tmp_path, least_v, held):
+    text = benchkit.deck("settling")
+    moved = text.replace(".csparam tail_least_v=0.3\n", f".csparam tail_least_v={least_v}\n")
+    assert moved != text
+    run = benchkit.run_ota(benchkit.with_signoff_options(moved), {}, tmp_path)
+    assert run.returncode == 0 and not run.errors()
+    assert figures.read_start(tmp_path).tail_v == pytest.approx(0.75, abs=1e-3)
+    assert figures.read_start(tmp_path).held == held

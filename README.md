@@ -47,11 +47,11 @@ The locked limits file signoff/first_integrator.limits.toml is a copy of the spe
 
 ## CI
 
-`.ci/run` checks the tools, makes the venv and runs `make test`, printing the wall time of each step. We ran it for this release's content (the bias block and the OTA with their seven benches, 60 psrr mismatch runs, six faults, the guard-ring check, the model report and 1,227 unit tests) on two clean clones of 94eecdd with an empty HOME at the same time, one pinned to two cores and one to the other six. Both ended green with SIGNOFF OPEN.
+`.ci/run` checks the tools, makes the venv and runs `make test`, printing the wall time of each step. We ran it for this release's content (the bias block and the OTA with their eight benches, 60 psrr mismatch runs, seven faults, the guard-ring check, the model report and 1,285 unit tests) on two clean clones of 984636f with an empty HOME at the same time, one pinned to two cores and one to the other six. Both ended green with SIGNOFF OPEN. For the last six minutes of the two-core run, two settling runs of our own were on four of the other cores.
 
 | machine | venv | make test | whole |
 |---|---|---|---|
-| `taskset -c 2-7` | 84 s | 821 s | 905 s |
-| `taskset -c 0,1` | 64 s | 1,343 s | 1,407 s |
+| `taskset -c 2-7` | 43 s | 601 s | 644 s |
+| `taskset -c 0,1` | 45 s | 963 s | 1,008 s |
 
-Of the 1,343 s on two cores, the benches at the three corners took 452 s and the faults of signoff 570 s. The previous release recorded 984 s whole on two cores, alone on the machine.
+Of the 963 s on two cores, the benches at the three corners took 489 s and the faults of signoff 252 s. The settling bench's runs at tt, slow and fast took 140, 158 and 167 s, two at a time on the two cores, and tail_mirror_halved took 20 s with its rebuild, since its start guard trips and no transient runs. The previous release recorded 1,407 s whole on two cores, with six benches and six faults.

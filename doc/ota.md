@@ -280,7 +280,7 @@ We chose the step once at tt after extraction, against runs limited to 0.2 ns. E
 | 20 ns | default | 152 | 5.9 | 177.80 | 29.00 |
 | 20 ns | KLU | 71 | 2.7 | 177.80 | 29.26 |
 
-- The deck uses a 1 ns limit with KLU, 0.1 ns and 0.02 percent from the fine runs. KLU and the default solver agree within 0.1 ns at both limits, the comparison that the kit's warning on KLU asks for. A 5 ns limit keeps within 2 ns and 2 percent at tt by 0.7 ns and 0.7 percent only.
+- The deck uses a 1 ns limit with KLU, 0.1 ns and 0.02 percent from the fine runs. Runs with KLU limited to 0.2 ns at slow and fast, from copies of the signoff run folders, read 232.81 and 104.07 ns and 16.73 and 47.75 V/us, within 0.08 ns and 0.03 percent of the deck's figures. KLU and the default solver agree within 0.1 ns at both limits, the comparison that the kit's warning on KLU asks for. A 5 ns limit keeps within 2 ns and 2 percent at tt by 0.7 ns and 0.7 percent only.
 - A 20 ns limit leaves the step to ngspice's truncation-error control and the breakpoints of the sources, and it reads 7.7 ns late, because the late hump grazes the band and the coarse points move its last entry.
 - The sndr bench must run 5,120 clocks a corner. At 6.5 s a clock that is 9.2 hours a corner on one core, and even at the 2.7 s of the coarsest run 3.8 hours. The 8 minutes a corner of the plan's CI budget would need under 0.1 s a clock, 27 times less than the cheapest run here. The sndr bench cannot run the extracted transistor integrator over its record in CI, and its plan must change before it is built.
 - As a second measurement, ngspice's own `meas ... when ... cross=last` on the same quantity in a second run of the deck read 129.03, 168.35 and 170.23 ns at tt, against 129.03, 168.34 and 170.24 ns from the post script.
