@@ -97,20 +97,33 @@ set num_threads=1
 * the failed step rather than voiding the run (R19). Newton lands on the state with the pair off at
 * fast after extraction, with the 1 MOhm paths and the hints, so the operating point is searched by
 * a pseudo-transient from the hints, which finds the running state at every corner.
+let found = 0
 optran 1 0 0 100n 10u 0
 op
-let output_cm_v = (v(outp) + v(outn)) / 2
-let output_dm_v = v(outp) - v(outn)
-let summing_cm_v = (v(sum_p) + v(sum_n)) / 2
-let tail_v = v(xota.tail)
-let vcm_v = v(vcm)
-echo start_output_cm_v = $&output_cm_v
-echo start_output_dm_v = $&output_dm_v
-echo start_summing_cm_v = $&summing_cm_v
-echo start_tail_v = $&tail_v
+* A failed operating point leaves no node vectors, so found stays 0 and the start reads as none found
+let found = length(v(vcm))
 let held = 0
-if abs(output_cm_v - vcm_v) < cm_tolerance_v & abs(summing_cm_v - vcm_v) < cm_tolerance_v & abs(output_dm_v) < cm_tolerance_v & tail_v > tail_least_v
-  let held = 1
+if found
+  let output_cm_v = (v(outp) + v(outn)) / 2
+  let output_dm_v = v(outp) - v(outn)
+  let summing_cm_v = (v(sum_p) + v(sum_n)) / 2
+  let tail_v = v(xota.tail)
+  let vcm_v = v(vcm)
+  echo start_output_cm_v = $&output_cm_v
+  echo start_output_dm_v = $&output_dm_v
+  echo start_summing_cm_v = $&summing_cm_v
+  echo start_tail_v = $&tail_v
+  if abs(output_cm_v - vcm_v) < cm_tolerance_v & abs(summing_cm_v - vcm_v) < cm_tolerance_v & abs(output_dm_v) < cm_tolerance_v & tail_v > tail_least_v
+    let held = 1
+  end
+else
+  echo the deck found no operating point and no transient runs
+  let held = -1
+  let output_cm_v = 0
+  let output_dm_v = 0
+  let summing_cm_v = 0
+  let tail_v = 0
+  let vcm_v = 0
 end
 * wrdata writes a vector of a plot of its own in full, one row a value. Each value goes in brackets,
 * since compose reads "a -b" as a difference.
@@ -125,7 +138,7 @@ setplot new
 compose start values ($start_held) ($start_output_cm) ($start_output_dm) ($start_summing_cm) ($start_tail) ($start_vcm)
 wrdata start.txt start
 setplot $start_plot
-if held = 0
+if held < 1
   echo the start is off the running state and no transient runs
   quit 0
 end

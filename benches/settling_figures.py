@@ -22,6 +22,8 @@ START_FILE = "start.txt"
 STEPS_FILE = "steps.txt"
 START_NAMES = ("held", "output_cm_v", "output_dm_v", "summing_cm_v", "tail_v", "vcm_v")
 OFF_START = "the start was off the running state and no step ran"
+NO_START = "the deck found no operating point and no step ran"
+FAILED_STEP = {"settle_ns": schedule.STRETCHED_NS, "step_error_pct": 100.0, "slew_v_per_us": 0.0, "slew_mean_v_per_us": 0.0}
 
 
 class SettlingDataError(RuntimeError):
@@ -30,6 +32,7 @@ class SettlingDataError(RuntimeError):
 
 @dataclass(frozen=True)
 class Start:
+    found: bool
     held: bool
     output_cm_v: float
     output_dm_v: float
@@ -75,14 +78,17 @@ def read_rows(path: Path, columns: int) -> np.ndarray:
 
 
 def read_start(folder: Path) -> Start:
-    """The deck's starting point, one value a row after wrdata's scale: held flag, output CM and DM, summing CM, TAIL, VCM."""
+    """The deck's starting point, one value a row after wrdata's scale: held flag, output CM and DM, summing CM, TAIL, VCM.
+
+    The held flag is 1 for a start on the running state, 0 for one off it and -1 where no operating point was found.
+    """
     rows = read_rows(folder / START_FILE, 2)
     if len(rows) != len(START_NAMES):
         raise SettlingDataError(f"{START_FILE} holds {len(rows)} rows, not {len(START_NAMES)}")
     values = dict(zip(START_NAMES, rows[:, 1]))
-    if values["held"] not in (0.0, 1.0):
-        raise SettlingDataError(f"the held flag in {START_FILE} is {values['held']:g}, neither 0 nor 1")
-    return Start(**values | {"held": values["held"] == 1.0})
+    if values["held"] not in (-1.0, 0.0, 1.0):
+        raise SettlingDataError(f"the held flag in {START_FILE} is {values['held']:g}, not -1, 0 or 1")
+    return Start(**values | {"found": values["held"] != -1.0, "held": values["held"] == 1.0})
 
 
 def read_record(folder: Path) -> Record:
@@ -215,8 +221,10 @@ def figures(folder: Path) -> tuple[dict, list[str]]:
     if not start.held:
         if steps_present:
             raise SettlingDataError(f"{START_FILE} says the start was off the running state, yet {STEPS_FILE} exists")
-        values = {"settle_ns": schedule.STRETCHED_NS, "step_error_pct": 100.0, "slew_v_per_us": 0.0, "slew_mean_v_per_us": 0.0}
-        return values | offsets(start.output_cm_v, start.summing_cm_v, start.vcm_v), [OFF_START]
+        # Without an operating point there are no common modes to print, so their rows read no value
+        if not start.found:
+            return dict(FAILED_STEP), [NO_START]
+        return FAILED_STEP | offsets(start.output_cm_v, start.summing_cm_v, start.vcm_v), [OFF_START]
     if not steps_present:
         raise SettlingDataError(f"{START_FILE} says the start held, yet {STEPS_FILE} is missing")
     record = read_record(folder)

@@ -21,7 +21,7 @@ Findings of the design review
      - critical
      - With a1 = 0.5 the ideal loop's first-integrator state peaks at 1.37 Vref,diff at -6 dBFS and 1.59 Vref,diff at -3 dBFS, so each output would swing from 0.63 V to 2.67 V. At 3.0 V the PMOS driver keeps only 0.33 V, and clipping at 1.0 Vref,diff drops SNDR from 84 dB to 41 dB.
      - a1 = 1/3 with Ci = 3 pF (12 units), and the second integrator rescaled so the bitstream is unchanged. The state then peaks at 0.91 Vref,diff, or 0.97 V to 2.33 V per side. The settling bench adds a step that starts at the swing edge.
-     - Model test of the state peak at -6 and -3 dBFS, built (tests/test_dsp_loops.py and tests/test_model_point.py). On 2^18 clocks the ideal loop peaks at 1.355 and 1.582 Vref,diff for a1 = 0.5 and at 0.903 for a1 = 1/3. The model then chose a1 = 1/4 (Ci = 4 pF, 16 units) for the least OTA current, with a -3 dBFS swing of 0.59 V per side (doc/model.md, section Candidates). Settling bench, built, with a step to the swing edge (+0.85 V to +1.6 V) and one from it, 232.9 and 228.5 ns at slow after extraction. SNDR at the slow corner, not built yet, pending as ``unbuilt:bench:sndr``.
+     - Model test of the state peak at -6 and -3 dBFS, built (tests/test_dsp_loops.py and tests/test_model_point.py). On 2^18 clocks the ideal loop peaks at 1.355 and 1.582 Vref,diff for a1 = 0.5 and at 0.903 for a1 = 1/3. The model then chose a1 = 1/4 (Ci = 4 pF, 16 units) for the least OTA current, with a -3 dBFS swing of 0.59 V per side (doc/model.md, section Candidates). Settling bench, built, with a step to the swing edge (+0.85 V to +1.6 V) and one from it, 124.7 and 121.1 ns at slow after extraction. SNDR at the slow corner, not built yet, pending as ``unbuilt:bench:sndr``.
    * - R2
      - critical
      - CI could not end within 60 minutes. A 46-device hv proxy of the loop without parasitics took 94 ms per clock cycle on one core, so the 8,704 cycles first planned cost about 14 minutes per corner before extraction adds nodes, and the bounce bench had no budget at all.
@@ -66,7 +66,7 @@ Findings of the design review
      - major
      - The second-pole budget left out the first-stage node. With C1 = 0.2 to 0.25 pF the second pole falls from 34 MHz to about 25 MHz and the phase margin to 59 to 61 degrees before the switch network is added.
      - gm2 of about 400 uS (50 uA per side) and an rppd nulling resistor Rz of about (1 + (CL + C1)/Cc)/gm2, which tracks the bias resistor over the corners.
-     - Loopgain bench at three corners and the miller_cap_halved fault, built. The extracted ``ota`` reads 73.1, 75.9 and 70.1 degrees with 18.5 kOhm of rppd for Rz and 38 uA a side in the second stage at tt, a second stage sized by settling rather than by margin (R15). The halved Miller capacitors read 53.4, 56.0 and 50.7 degrees, so the fault is caught at every corner (doc/ota.md, section Faults).
+     - Loopgain bench at three corners and the miller_cap_halved fault, built. After the redesign for slew the extracted ``ota`` reads 77.1, 79.8 and 74.2 degrees with 13.2 kOhm of rppd for Rz and 76 uA a side in the second stage at tt, a second stage sized by settling rather than by margin (R15, R20). The halved Miller capacitors read 57.3, 60.0 and 54.5 degrees, so the fault is caught at tt and fast and passes at slow by 0.01 degree (doc/ota.md, section Faults).
    * - R11
      - major
      - tail_mirror_halved could survive. With the kit's corner values the hot slow corner settles in about 121 ns, and the halved tail gives 172 to 201 ns over the corners, on the 200 ns limit at one and passing at two.
@@ -137,17 +137,17 @@ The review of the OTA step gives its findings R14 to R18 in the same form. In Ta
      - major
      - The bias's VCN rises from 1.42 V at slow to 1.66 V at fast while the pair's source follows the 1.65 V input common mode, so a tail cascode on VCN keeps about 0.05 V of drain voltage at fast, and a cascoded second-stage sink lifts the output floor above 0.85 V there. The bias benches load ITAIL at a fixed 1.0 V and cannot see it.
      - Bias the tail and the loads so that every device keeps 0.1 V over its saturation voltage at every corner, changing the cascode-bias branch if needed, and print the tail and load-drain voltages in the openloop bench.
-     - The tail cascode takes its gate from the tail current through a 103 kOhm rppd resistor, not from VCN, and no second-stage sink is cascoded, so the bias block is unchanged. In the schematic operating point at the centre and both swing edges the least margin is 0.16 V (tail cascode at fast) and 0.19 V (tail at slow), doc/ota.md, section Headroom. The openloop bench prints tail_v, o1p_v and o1n_v at the centre and both edges, 0.707 V at the tail at slow after extraction, and the ota_dc_gain_edge row reads 79.5 dB at slow against 50 dB.
+     - The tail cascode takes its gate from the tail current through a 103 kOhm rppd resistor, not from VCN, and no second-stage sink is cascoded, so the bias block is unchanged. In the schematic operating point of the redesigned OTA at the centre and both swing edges the least margin is 0.15 V (tail cascode at fast) and 0.19 V (tail at slow), doc/ota.md, section Headroom. The openloop bench prints tail_v, o1p_v and o1n_v at the centre and both edges, 0.706 V at the tail at slow after extraction, and the ota_dc_gain_edge row reads 79.0 dB at slow against 50 dB.
    * - R15
      - major
      - With Rz placing its zero on the second pole, a 400 uS second stage keeps 87 to 94 degrees and 63 to 75 degrees with Cc halved, so miller_cap_halved would be missed, and the halved-tail prediction used a slow current factor of 0.57.
      - Size the second stage for power, and record the predicted halved-Cc margin and halved-tail settling per corner before the faults run.
-     - In our scratch runs the phase margin stayed above 60 degrees for every second-stage current down to 7 uA a side, so settling set the current (38 uA a side at tt, doc/ota.md, section Sizing against the model). For the first sizing of 14 sinks the predicted halved-Cc margins from the schematic were 61.7, 64.0 and 59.0 degrees, recorded before its fault ran, and the extracted fault runs read 51.6, 54.1 and 49.0 degrees. The final 16 sinks read 64.1, 66.5 and 61.3 degrees on the schematic and 53.4, 56.0 and 50.7 degrees in the extracted fault run, so the catch at every corner rests on the extraction. The halved-tail prediction, recorded before its fault ran, is no working point at any corner, and the fault tripped the settling bench's start guard at every corner (Table 4, R19).
+     - In our scratch runs the phase margin stayed above 60 degrees for every second-stage current down to 7 uA a side, so settling set the current (76 uA a side at tt after the redesign for slew, doc/ota.md, sections Sizing against the model and Redesign for slew). For the first sizing of 14 sinks the predicted halved-Cc margins from the schematic were 61.7, 64.0 and 59.0 degrees, recorded before its fault ran, and the extracted fault runs read 51.6, 54.1 and 49.0 degrees. The 16 sinks of the previous release read 64.1, 66.5 and 61.3 degrees on the schematic and 53.4, 56.0 and 50.7 degrees in the extracted fault run. For the redesigned OTA we predicted 52.9, 55.4 and 50.1 degrees before its fault ran, from 67.4, 69.9 and 64.6 on the schematic, and the extracted fault run read 57.3, 60.0 and 54.5 degrees, so the fault is caught at tt and fast and the catch rests on the extraction. The halved-tail prediction, recorded before each of its fault runs, is no working point at any corner, and the fault tripped the settling bench's start guard at every corner (Table 4, R19).
    * - R16
      - major
      - .noise in the phase-2 network referred to the DAC source reads the OTA noise through Cs/Ci, and a sampled variance integrated at the output carries 1/beta squared, so the noise_model row either fails or invites the withdrawn noise gain back.
      - Refer .noise to a 0 V source in series with the OTA input and integrate the summing-node noise for the sampled variance. The model keeps the gain of 1 in band.
-     - Noise bench, built. Its .noise refers to a 0 V source between the P summing node and the OTA's INN pin, and it integrates the sampled variance across Cs, which equals the summing node's below the corner of the switches and Cs and rolls off, where the summing node itself had not by 10 GHz. The noise_model row reads 1.41 dB after extraction at tt. A switched transient of the integrator with a 1 mV sine in series with an OTA input (benches/noise_gain.sp) reads a gain of 1.0000 to the input with ideal switches and 1.013 to 1.021 with the transistor switches, against 5.17 for (Ci + Cs + Cp)/Cs, so the circuit follows the model's gain of 1 (doc/ota.md, section Noise gain to the input).
+     - Noise bench, built. Its .noise refers to a 0 V source between the P summing node and the OTA's INN pin, and it integrates the sampled variance across Cs, which equals the summing node's below the corner of the switches and Cs and rolls off, where the summing node itself had not by 10 GHz. The noise_model row reads 1.54 dB after extraction at tt. A switched transient of the integrator with a 1 mV sine in series with an OTA input (benches/noise_gain.sp) reads a gain of 1.0000 to the input with ideal switches and 1.013 to 1.021 with the transistor switches, against 5.17 for (Ci + Cs + Cp)/Cs, so the circuit follows the model's gain of 1 (doc/ota.md, section Noise gain to the input).
    * - R17
      - minor
      - The configuration's rshunt of 1e13 against 1 TOhm across Ci would set the summing node at 1.50 V, and a 0.3 pF summing-node parasitic counts the pair's gate and the CMFB load twice.
@@ -162,7 +162,7 @@ The review of the OTA step gives its findings R14 to R18 in the same form. In Ta
 Findings of the review of the integrator step
 ---------------------------------------------
 
-The review of the integrator step gives its findings R19 to R24 in the same form. This release covers R19 to R23 with the settling bench on the extracted OTA in its switched network. R24 belongs to the corner crossings and stays with ``unbuilt:part:crossings``.
+The review of the integrator step gives its findings R19 to R24 in the same form. This release covers R19 to R23 with the settling bench on the extracted OTA in its switched network. R24 belongs to the corner crossings and stays with ``unbuilt:part:crossings``. While redesigning the OTA for slew we met the same signature, the opened common-mode loop at -180 degrees at 10 mHz, at tt, and traced it to a positive common-mode loop through the OTA's VDD wiring, which wider supply tracks mended (doc/ota.md, section Redesign for slew). Whether that loop is what R24 saw at the crossings is not known until they run.
 
 .. list-table:: Table 4. Findings R19 to R23
    :header-rows: 1
@@ -177,17 +177,17 @@ The review of the integrator step gives its findings R19 to R24 in the same form
      - critical
      - With the tail halved, the fixed first-stage loads already take the 0.75 of the core current that each side gets, so the OTA has no working point at any corner, both outputs at ground. A settling bench that stops on a wrong step voids the run, and a void catches no fault.
      - A step more than 2 percent off, or one that never enters its band, prints settle_ns as the stretched phase, 1000 ns, and the step error is a figure of its own with an own row at 2 percent. The fault's prediction is no working point at any corner.
-     - Settling bench, built. A start off the running state, or a step more than 2 percent off, prints 1000 ns (tests/test_bench_settling.py, the dead-amplifier, step-error and start-guard cases). tail_mirror_halved tripped the start guard at all three corners on the schematic and after extraction, as predicted, and its fault run printed 1000 ns at every corner. signoff counts no catch while the row fails at slow without the fault, so the fault is pending as ``first_integrator:faults:tail_mirror_halved`` (doc/ota.md, section Settling, The tail fault).
+     - Settling bench, built. A start off the running state, or a step more than 2 percent off, prints 1000 ns (tests/test_bench_settling.py, the dead-amplifier, step-error and start-guard cases). tail_mirror_halved tripped the start guard at all three corners on the schematic and after extraction, as predicted, and its fault run printed 1000 ns at every corner. With the redesigned OTA meeting the row the fault is caught. Its first run on the redesigned OTA found no operating point at all at slow and gave no value, so the deck now writes a start without one and the post script prints the failed step for it (tests/test_bench_settling.py, the stand-in with no operating point, doc/ota.md, section Settling, The tail fault).
    * - R20
      - critical
      - With the real switch cells the schematic step to the swing edge took 231.5 ns at slow. The DAC edge kicks the output 0.77 V the wrong way through Ci, so the OTA slews about 1.5 V at 16 to 18 V/us.
      - Build the settling bench on the extracted OTA in its switched network first, then redesign the OTA for slew until slow keeps 20 ns in hand.
-     - Settling bench, built, on the extracted OTA with wire resistance. It reads 170.3, 232.9 and 104.1 ns at tt, slow and fast, with a kick of 0.71 V and 16.7 V/us at slow, so the row is missed at slow and stays in signoff/pending with its figures. The redesign for slew is the next step.
+     - Settling bench, built, on the extracted OTA with wire resistance. The previous release read 170.3, 232.9 and 104.1 ns at tt, slow and fast. The redesign doubled the second-stage sink current on the same row of units, set Rz to 13.2 kOhm and widened the OTA's supply tracks to 4 um, in four variants predicted on the schematic before each extraction (doc/ota.md, section Redesign for slew). It reads 95.1, 124.7 and 72.6 ns, 75 ns in hand at slow, with every other row still met. The slew stretch row reads 32.0 V/us at slow and stays in signoff/pending.
    * - R21
      - major
      - With the reset across Ci closed and phase 1 on, the network has a second operating point with the pair off, which Newton finds at tt and fast and which meets the current row.
      - 1 MOhm from each summing node to VCM while the reset is closed, and guards on the output and summing-node common modes and on TAIL in the quiescent and settling decks.
-     - Settling bench, built, with the 1 MOhm paths and the guards. After extraction Newton still landed on the dead point at fast with the paths and the hints, where the guard stopped the run. The deck now searches the operating point with optran, which found the running state at every corner, 1.638 to 1.644 V at the outputs. The quiescent bench moves onto first_integrator with that cell, pending as ``unbuilt:bench:quiescent_integrator``.
+     - Settling bench, built, with the 1 MOhm paths and the guards. After extraction Newton still landed on the dead point at fast with the paths and the hints, where the guard stopped the run. The deck now searches the operating point with optran, which found the running state at every corner, 1.637 to 1.643 V at the outputs of the redesigned OTA. The quiescent bench moves onto first_integrator with that cell, pending as ``unbuilt:bench:quiescent_integrator``.
    * - R22
      - major
      - Three steps at three corners in runs of their own, with the tail fault repeating them, would not fit the CI time, and the sndr budget's 94 ms a clock is 16 to 80 times too low.
@@ -197,4 +197,4 @@ The review of the integrator step gives its findings R19 to R24 in the same form
      - minor
      - The largest 2 ns rate is taken during the recovery from the wrong-way kick, 63.4 V/us at tt against 30.5 V/us after the output passes its start, so the slew stretch row would read met at slow.
      - Count the rate only after the output has passed its pre-step value in the step's direction, and hold it once against the mean rate between 30 and 70 percent.
-     - Settling bench, built. The post script counts from the last pass of the pre-step value (tests/test_bench_settling.py, the closed-form case with a recovery at twice the slew). After extraction the least rates read 29.1, 16.7 and 47.7 V/us against mean rates of 23.5, 13.6 and 39.2 V/us and ITAIL/Cc of 26.0, 17.1 and 39.4 V/us.
+     - Settling bench, built. The post script counts from the last pass of the pre-step value (tests/test_bench_settling.py, the closed-form case with a recovery at twice the slew). After extraction the least rates read 46.0, 32.0 and 65.9 V/us against mean rates of 34.7, 22.4 and 52.0 V/us. The previous release read 29.1, 16.7 and 47.7 V/us against ITAIL/Cc of 26.0, 17.1 and 39.4 V/us.

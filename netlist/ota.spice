@@ -238,11 +238,6 @@ xmn_load_diode_0
 + sg13_hv_nmos
 + w='2u' l='2u' ng='2' m='1' 
 
-xmn_load_diode_1
-+ ILOAD ILOAD VSS VSS 
-+ sg13_hv_nmos
-+ w='2u' l='2u' ng='2' m='1' 
-
 xmn_load_p_0
 + OUTP ILOAD VSS VSS 
 + sg13_hv_nmos
@@ -354,17 +349,7 @@ xr_null_p_3
 + w='1u' l='10u' m='1' 
 
 xr_null_p_4
-+ R_NULL_P_4 R_NULL_P_5 VSS 
-+ rppd
-+ w='1u' l='10u' m='1' 
-
-xr_null_p_5
-+ R_NULL_P_5 R_NULL_P_6 VSS 
-+ rppd
-+ w='1u' l='10u' m='1' 
-
-xr_null_p_6
-+ R_NULL_P_6 ZP VSS 
++ R_NULL_P_4 ZP VSS 
 + rppd
 + w='1u' l='10u' m='1' 
 
@@ -529,17 +514,7 @@ xr_null_n_3
 + w='1u' l='10u' m='1' 
 
 xr_null_n_4
-+ R_NULL_N_4 R_NULL_N_5 VSS 
-+ rppd
-+ w='1u' l='10u' m='1' 
-
-xr_null_n_5
-+ R_NULL_N_5 R_NULL_N_6 VSS 
-+ rppd
-+ w='1u' l='10u' m='1' 
-
-xr_null_n_6
-+ R_NULL_N_6 ZN VSS 
++ R_NULL_N_4 ZN VSS 
 + rppd
 + w='1u' l='10u' m='1' 
 

@@ -331,6 +331,15 @@ def test_start_off_the_running_state_prints_the_failed_step(tmp_path, monkeypatc
     assert figures.OFF_START in out.splitlines()
 
 
+def test_start_without_an_operating_point_prints_the_failed_step_alone(tmp_path, monkeypatch, capsys):
+    write_start(tmp_path, held=-1, output_cm=0.0, summing_cm=0.0, tail=0.0, vcm=0.0)
+    code, out, err = run_main(tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    assert printed(out) == pytest.approx({"settle_ns": 1000, "step_error_pct": 100, "slew_v_per_us": 0, "slew_mean_v_per_us": 0})
+    assert figures.NO_START in out.splitlines()
+    assert figures.OFF_START not in out
+
+
 def post(folder):
     return subprocess.run([sys.executable, "-m", "benches.settling_figures"], cwd=benchkit.ROOT,
                           env=os.environ | {"SIGNOFF_DIR": str(folder)}, capture_output=True, text=True, timeout=60)
@@ -401,10 +410,12 @@ START_GARBLES = {
                             "line 5 is not 2 finite numbers"),
     "start_five_rows": (lambda folder: rewrite_start(folder, lambda lines: lines[:5]), "holds 5 rows, not 6"),
     "start_seven_rows": (lambda folder: rewrite_start(folder, lambda lines: lines + [" 1.0 1.0\n"]), "holds 7 rows, not 6"),
-    "held_half": (lambda folder: write_start(folder, held=0.5), "neither 0 nor 1"),
-    "held_two": (lambda folder: write_start(folder, held=2), "neither 0 nor 1"),
+    "held_half": (lambda folder: write_start(folder, held=0.5), "not -1, 0 or 1"),
+    "held_two": (lambda folder: write_start(folder, held=2), "not -1, 0 or 1"),
+    "held_minus_two": (lambda folder: write_start(folder, held=-2), "not -1, 0 or 1"),
     "start_missing": (lambda folder: (folder / "start.txt").unlink(), "start.txt is missing"),
     "off_start_with_steps": (lambda folder: write_start(folder, held=0), "yet steps.txt exists"),
+    "no_start_with_steps": (lambda folder: write_start(folder, held=-1), "yet steps.txt exists"),
     "held_without_steps": (lambda folder: (folder / "steps.txt").unlink(), "yet steps.txt is missing"),
 }
 
@@ -492,6 +503,26 @@ def test_stand_in_start_off_the_running_state(tmp_path):
     values = printed(done.stdout)
     assert values["settle_ns"] == 1000 and values["step_error_pct"] == 100
     assert values["output_cm_offset_mv"] == pytest.approx(200, rel=0.05)
+
+
+def test_stand_in_without_an_operating_point(tmp_path):
+    # Two sources fixing one node at 1 V and 2 V leave ngspice no operating point at all, the way the
+    # tail fault's circuit did at slow
+    text = benchkit.with_signoff_options(benchkit.deck("settling"))
+    broken = text.replace(".control\n", "vfixed_one fixed 0 1\nvfixed_two fixed 0 2\n.control\n", 1)
+    assert broken != text
+    run = benchkit.run_ota(broken, {}, tmp_path)
+    assert run.returncode == 0
+    assert "the deck found no operating point and no transient runs" in run.output
+    start = figures.read_start(tmp_path)
+    assert not start.found and not start.held
+    assert not (tmp_path / "steps.txt").exists()
+    done = post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures.NO_START in done.stdout
+    values = printed(done.stdout)
+    assert values["settle_ns"] == 1000 and values["step_error_pct"] == 100
+    assert "output_cm_offset_mv" not in values
 
 
 # START GUARDS

@@ -267,7 +267,7 @@ def fingers(netlist: Path) -> dict[str, int]:
 def test_built_blocks_pass(built, capsys):
     code, out = run(capsys, built["bias"], built["ota"])
     assert code == 0, out
-    assert out.splitlines()[-1] == "guard rings pass: 353 devices in closed rings of at least 0.500 um"
+    assert out.splitlines()[-1] == "guard rings pass: 351 devices in closed rings of at least 0.500 um"
 
 
 @pytest.mark.parametrize("name", ["bias", "ota"])

@@ -40,6 +40,9 @@ MIRRORED = {"null_n", "sense_n"}
 
 GAP = 3.0
 CHANNEL_MARGIN = 2.0
+# Widen the supply tracks to 4 um: the drivers' current along a 1.2 um VDD track dropped the CMFB loads'
+# sources against the CMFB_OUT diode's and closed a positive common-mode loop (doc/ota.md, section Variants)
+SUPPLY_WIDTH = 4.0
 CAP_STUB = 1.0
 RISER_SPACE = 1.0
 
@@ -252,7 +255,7 @@ def build(table: dict | None = None) -> db.Layout:
     found = groups(layout, table)
 
     # PLACEMENT
-    track_y, last = track_layout(TRACKS, 0, SUPPLIES)
+    track_y, last = track_layout(TRACKS, 0, SUPPLIES, SUPPLY_WIDTH)
     below = place_tiers(top_cell, found, BELOW, -kit.um(CHANNEL_MARGIN), False)
     above = place_tiers(top_cell, found, ABOVE, last + kit.um(CHANNEL_MARGIN), True)
     placed = below + above
@@ -320,7 +323,7 @@ def build(table: dict | None = None) -> db.Layout:
         stand(want, risers.claim_within(want.left, want.right, *span(want), near, want.half, space(want)))
 
     # CHANNEL TRACKS
-    ports = draw_tracks(top_cell, track_y, reach, SUPPLIES)
+    ports = draw_tracks(top_cell, track_y, reach, SUPPLIES, SUPPLY_WIDTH)
     label_ports(top_cell, ports, PORTS + PROBES)
     return layout
 

@@ -84,12 +84,13 @@ def end_pad(port: Port, upward: bool) -> db.Box:
     return db.Box(port.box.left, port.box.bottom, port.box.right, port.box.bottom + height)
 
 
-def track_layout(tracks: list[str], bottom: int, supplies: set[str]) -> tuple[dict[str, int], int]:
+def track_layout(tracks: list[str], bottom: int, supplies: set[str],
+                 supply_width: float = SUPPLY_WIDTH) -> tuple[dict[str, int], int]:
     """Centre y of each channel track from bottom up, and the y just above the last."""
     track_y = {}
     y = bottom
     for net in tracks:
-        width = kit.um(SUPPLY_WIDTH if net in supplies else TRACK_WIDTH)
+        width = kit.um(supply_width if net in supplies else TRACK_WIDTH)
         track_y[net] = y + width // 2
         y += width + kit.um(TRACK_SPACE)
     return track_y, y - kit.um(TRACK_SPACE)
@@ -103,13 +104,13 @@ def drop(cell: db.Cell, x: int, start: int, target: int) -> None:
 
 
 def draw_tracks(cell: db.Cell, track_y: dict[str, int], reach: dict[str, list[int]],
-                supplies: set[str]) -> dict[str, Port]:
+                supplies: set[str], supply_width: float = SUPPLY_WIDTH) -> dict[str, Port]:
     """A Metal4 track for each net over the span of its risers; its port is the track's left end."""
     ports = {}
     for net, y in track_y.items():
         if not reach[net]:
             raise RuntimeError(f"net {net} has no connection")
-        width = SUPPLY_WIDTH if net in supplies else TRACK_WIDTH
+        width = supply_width if net in supplies else TRACK_WIDTH
         left, right = min(reach[net]) - kit.um(1.0), max(reach[net]) + kit.um(1.0)
         box = wire(cell, "Metal4", db.Point(left, y), db.Point(right, y), width)
         label_box = db.Box(box.left, box.bottom, box.left + kit.um(width), box.top)

@@ -307,3 +307,26 @@ def halved_tail_settle(chosen: Candidate, corner: str) -> tuple[float, float]:
     strong = settle_time(chosen.a1, chosen.vref, chosen.gbw * factors.gbw / math.sqrt(2), slew) + SETTLE_LAG
     weak = settle_time(chosen.a1, chosen.vref, chosen.gbw * factors.gbw / 2, slew) + SETTLE_LAG
     return strong, weak
+
+
+@dataclass(frozen=True)
+class BuiltSettling:
+    tau: float
+    settle: float
+    integration_settling: float
+
+
+def built_settling(a1: float, vref: float, gbw: float, slew: float, corner: str) -> BuiltSettling:
+    """The model's settling terms at a measured GBW and a measured slew rate per side, both at the corner.
+
+    No corner factor is applied, since the figures were measured there. The settling time counts from
+    the PH2 edge with the lag included, and the noise term is the integration settling over the phase.
+    """
+    corner_factors(corner)
+    for name, value in (("gbw", gbw), ("slew", slew)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be finite and positive, got {value!r}")
+    tau = 1 / (2 * math.pi * beta(a1) * gbw)
+    settle = settle_time(a1, vref, gbw, slew) + SETTLE_LAG
+    power = terms.integration_settling(OSR, BITS, vref, a1, slew, tau, PHASE - SETTLE_LAG).power
+    return BuiltSettling(tau, settle, power)

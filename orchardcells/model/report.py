@@ -1,5 +1,6 @@
 import math
 import sys
+import tomllib
 from fractions import Fraction
 from pathlib import Path
 
@@ -8,6 +9,8 @@ from orchardcells.model import point, search, swing, terms
 
 ROOT = Path(__file__).resolve().parents[2]
 FIXTURE = ROOT / "tests" / "fixtures" / "published_optima.toml"
+BUILT = ROOT / "orchardcells" / "model" / "built_ota.toml"
+BUILT_FIGURES = ("gbw_mhz", "slew_v_per_us", "miller_cap_pf", "settle_ns")
 WEIGHTS = (0.5, 0.8, 1.0)
 TITLE = '"Optimization Designs of Sigma-Delta ADCs via Nonideality and Power Analyses"'
 
@@ -223,7 +226,7 @@ def point_section() -> tuple[str, dict]:
         table(["corner", "settling of the step, one-pole model", "with the tail halved, gm as root of current", "with the tail halved, gm as current"],
               [[name, f"{settle[name] * 1e9:.0f} ns", f"{halved[name][0] * 1e9:.0f} ns", f"{halved[name][1] * 1e9:.0f} ns"] for name in corners]),
         "",
-        "These times count from the PH2 edge, the lag included. They are the model's prediction for the tail_mirror_halved fault before it runs.",
+        "These times count from the PH2 edge, the lag included, at the model's own sizing point. They were the first prediction for the tail_mirror_halved fault. The built OTA's prediction and runs are in doc/ota.md, section Settling, and its settling at the measured GBW and slew is in section The built OTA below.",
         "",
         "### Noise budget",
         "",
@@ -248,6 +251,54 @@ def point_section() -> tuple[str, dict]:
                 "beta": round(point.beta(a1), 3)},
     }
     return "\n".join(text), sizing
+
+
+# THE BUILT OTA
+def read_built(path: Path) -> dict:
+    """The built OTA's measured figures per corner and the runs that made them."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    runs = table.get("runs")
+    if not isinstance(runs, dict) or not all(isinstance(runs.get(key), str) and runs[key] for key in ("gbw", "slew")):
+        raise ValueError(f"{path}: [runs] must name the gbw and slew runs")
+    corners = {}
+    for name in point.CORNERS:
+        entry = table.get(name)
+        if not isinstance(entry, dict):
+            raise ValueError(f"{path}: no [{name}] table")
+        values = {}
+        for key in BUILT_FIGURES:
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise ValueError(f"{path}: [{name}] {key} must be a positive number, got {value!r}")
+            values[key] = float(value)
+        corners[name] = values
+    return {"runs": runs, "corners": corners}
+
+
+def built_section(a1: float, vref: float, path: Path = BUILT) -> str:
+    built = read_built(path)
+    rows = []
+    for name, values in built["corners"].items():
+        gbw = values["gbw_mhz"] * 1e6
+        slew = values["slew_v_per_us"] * 1e6 / 2
+        result = point.built_settling(a1, vref, gbw, slew, name)
+        gm1 = 2 * math.pi * gbw * values["miller_cap_pf"] * 1e-12
+        rows.append([name, f"{values['gbw_mhz']:.2f}", f"{values['slew_v_per_us']:.1f}", f"{values['miller_cap_pf']:.2f}",
+                     f"{gm1 * 1e6:.1f}", f"{result.tau * 1e9:.2f}", f"{result.settle * 1e9:.0f}", f"{values['settle_ns']:.1f}",
+                     power(result.integration_settling)])
+    text = [
+        "### The built OTA",
+        "",
+        f"The model's settling terms at the OTA as built, from the figures in orchardcells/model/built_ota.toml. GBW is {built['runs']['gbw']}. "
+        f"The slew rate and settle_ns are {built['runs']['slew']}. The model takes half the differential slew rate per side and applies no corner factor, since each figure was measured at its corner.",
+        "",
+        table(["corner", "GBW (MHz)", "slew, differential (V/us)", "Cc (pF)", "gm1 = 2 pi GBW Cc (uS)", "tau (ns)",
+               "model settling (ns)", "bench settle_ns", "integration settling term (V2)"], rows),
+        "",
+        "- The model's step is a1 Vref per side from rest. The bench's step starts with the DAC's kick the wrong way through Ci, and the common mode of the outputs moves while the OTA slews, so the bench's figure is the longer one.",
+    ]
+    return "\n".join(text)
 
 
 # MODEL TERMS
@@ -401,6 +452,8 @@ def write(doc: Path, sizing_path: Path) -> None:
         model_section(),
         "",
         point_text,
+        "",
+        built_section(sizing["integrator"]["a1"], sizing["integrator"]["vref_diff_v"]),
         "",
         dsp_section(),
         "",

@@ -1,6 +1,6 @@
 # orchardcells
 
-orchardcells holds the first switched-capacitor integrator of a 3.3 V second-order 1-bit delta-sigma sensor front end on IHP SG13G2 (fs 2.048 MHz, OSR 128, Cs 1 pF). We build it from a reusable library of layout primitives and sign it off over corners, mismatch and extraction. This release carries the layout primitives, the bias block (`bias`), a cascoded constant-gm reference with start-up and mirrored distribution, the OTA (`ota`), a two-stage Miller amplifier with continuous-time CMFB signed off after extraction with wire resistance for gain, loop margins, PSRR over mismatch, supply current and noise against the model, a settling bench that clocks it in the switched integration network (its settling row is still missed at slow), our own guard-ring check, and the modulator model with the decimator and FFT path that every SNDR figure goes through. doc/model.md records the model's choice of a1, Vref and the OTA targets, doc/bias.md and doc/ota.md the two cells, doc/rules.md the guard-ring check. The other cells of `first_integrator` are listed in signoff/pending until they are built.
+orchardcells holds the first switched-capacitor integrator of a 3.3 V second-order 1-bit delta-sigma sensor front end on IHP SG13G2 (fs 2.048 MHz, OSR 128, Cs 1 pF). We build it from a reusable library of layout primitives and sign it off over corners, mismatch and extraction. This release carries the layout primitives, the bias block (`bias`), a cascoded constant-gm reference with start-up and mirrored distribution, the OTA (`ota`), a two-stage Miller amplifier with continuous-time CMFB signed off after extraction with wire resistance for gain, loop margins, PSRR over mismatch, supply current and noise against the model, a settling bench that clocks it in the switched integration network, where the OTA redesigned for slew settles the full-scale step in 124.7 ns at slow against the 200 ns row, our own guard-ring check, and the modulator model with the decimator and FFT path that every SNDR figure goes through. doc/model.md records the model's choice of a1, Vref and the OTA targets, doc/bias.md and doc/ota.md the two cells, doc/rules.md the guard-ring check. The other cells of `first_integrator` are listed in signoff/pending until they are built.
 
 ## Set-up
 

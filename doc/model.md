@@ -99,7 +99,7 @@ The second stage is sized by slewing, because the output must follow the Miller 
 | slow | 158 ns | 246 ns | 308 ns |
 | fast | 99 ns | 146 ns | 191 ns |
 
-These times count from the PH2 edge, the lag included. They are the model's prediction for the tail_mirror_halved fault before it runs.
+These times count from the PH2 edge, the lag included, at the model's own sizing point. They were the first prediction for the tail_mirror_halved fault. The built OTA's prediction and runs are in doc/ota.md, section Settling, and its settling at the measured GBW and slew is in section The built OTA below.
 
 ### Noise budget
 
@@ -128,6 +128,18 @@ In-band powers in V2 at the modulator input for a -6 dBFS tone (0.283 V2 of sign
 - The switch row is the kT/Cs of each side in each phase, the variance the sndr bench will inject. The text's 8kT/(Cs OSR) is twice that (3 dB).
 - The flicker row starts at 500 Hz, the first bin of the 4096-cycle CI record, as every comparison of the model, .noise and the transient does. The product's own band from 1 Hz is the comparison row.
 - The references come in through ports. Their noise through a 2 kOhm DAC path stays within 10 percent of the switch term if the REFP-REFN density is at most 3.6 nV/rtHz up to 1/(4 R Cs) = 125 MHz. That is a requirement on the reference, outside this cell.
+
+### The built OTA
+
+The model's settling terms at the OTA as built, from the figures in orchardcells/model/built_ota.toml. GBW is gbw_mhz of `signoff sim signoff/first_integrator.toml noise --corner tt,slow,fast`, the closed-loop bandwidth of the summing node over beta. The slew rate and settle_ns are slew_v_per_us and settle_ns of `signoff sim signoff/first_integrator.toml settling --corner tt,slow,fast`, both on the content of the release that committed this file. The model takes half the differential slew rate per side and applies no corner factor, since each figure was measured at its corner.
+
+| corner | GBW (MHz) | slew, differential (V/us) | Cc (pF) | gm1 = 2 pi GBW Cc (uS) | tau (ns) | model settling (ns) | bench settle_ns | integration settling term (V2) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 26.45 | 46.0 | 0.50 | 83.1 | 7.97 | 66 | 95.1 | 5.07e-28 |
+| slow | 21.21 | 32.0 | 0.50 | 66.6 | 9.94 | 82 | 124.7 | 7.26e-23 |
+| fast | 33.13 | 65.9 | 0.50 | 104.1 | 6.36 | 53 | 72.6 | 1.91e-34 |
+
+- The model's step is a1 Vref per side from rest. The bench's step starts with the DAC's kick the wrong way through Ci, and the common mode of the outputs moves while the OTA slews, so the bench's figure is the longer one.
 
 ## The measurement path
 

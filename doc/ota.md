@@ -7,10 +7,11 @@
 - The pair is 4 units of 5/2 per side (20/2, 40 um2 a device, the model's area), drawn as one common-centroid pair.
 - The tail is a self-biased cascode. ITAIL runs through a 103 kOhm rppd resistor into a diode of 2 units of 8/2, and the drop across the resistor sets the cascode gates above the tail gate. 6 tail units and 6 cascode units of 8/2 give 3 times ITAIL, 14.3 uA at tt.
 - Each first-stage side has 6 PMOS load units of 2/2. Three mirror the IPLOAD diode (fixed part), three take their gate from CMFB_IN.
-- The second stage has 2 driver units of 10/1 per side and 16 NMOS sink units of 2/2 per side from the ILOAD diode (8 times ILOAD, 38.1 uA at tt).
-- Each Miller capacitor is 10 units of about 50 fF (0.5 pF) in series with 7 rppd segments of 1 x 10 um (18.5 kOhm). The top plate faces the resistor.
+- The second stage has 2 driver units of 10/1 per side and 16 NMOS sink units of 2/2 per side, mirrored from a 1-unit ILOAD diode (16 times ILOAD, 76.2 uA at tt).
+- Each Miller capacitor is 10 units of about 50 fF (0.5 pF) in series with 5 rppd segments of 1 x 10 um (13.2 kOhm). The top plate faces the resistor.
 - The CMFB senses the outputs through 21 rppd segments of 0.5 x 50 um per side (536 kOhm), each shunted by 2 units (100 fF). An NMOS pair of 8/2 devices compares SENSE with VCM, on a tail of twice ICMFB, with a 2-unit PMOS diode on each side. The diode on the SENSE side is CMFB_OUT. A rise of the output common mode raises the current into that diode, pulls CMFB_OUT down, turns the CMFB loads up and the outputs down.
 - Every group is one primitive with its dummies and its guard ring. The pair, the drivers, the CMFB pair and the CMFB diodes are common-centroid pairs, the mirrors are interdigitated rows, and the capacitors sit in one common-centroid cap_cmim array with a ring of dummy units.
+- The channel's VDD and VSS tracks are 4 um of Metal4, the signal tracks 0.6 um. With 1.2 um supply tracks the drivers' current closed a positive common-mode loop through the VDD wiring (section Redesign for slew).
 
 ## Ports
 
@@ -35,43 +36,26 @@ The model (doc/model.md) asks for 13.54 MHz of GBW at tt (11.19 MHz at slow), 9.
 
 - Tail. We take 3 times ITAIL, 14.3 uA, from the bias block's 2-unit output, against the model's 15.1 uA. The pair runs at gm/Id of about 13 rather than the model's 9, so its gm is higher than the model assumed.
 - Cc. With Rz on the second pole the phase margin has room to spare, so we took Cc down to 0.5 pF for settling. The first stage slews 1.6 times faster and the second stage's load is 0.3 pF lighter.
-- Second stage. The phase margin stays above 60 degrees for every second-stage current we tried, down to 3 sink units (7 uA a side), because Rz cancels the second pole. Settling sets the current instead. The class-A sink alone pulls the falling output, and the step starts with a kick the wrong way through Ci, since the summing node jumps by the DAC step over Cs/(Cs + Ci + Cp) before the OTA responds. We first took 14 sinks, the least count that kept the schematic's step within 200 ns at slow with about 30 ns in hand. After extraction the 14-sink OTA settled the step through zero in 183 ns and the step ending at the swing edge in 190 ns at slow, which left 2 to 9 ns after the 8 ns PH2D lag. We then took 16 sinks, 4.8 uA a side more at tt.
+- Second stage. Settling sets its current, not the phase margin. The step starts with a kick the wrong way through Ci, and the falling output has only its class-A sink, so the sink current decides how fast the outputs' common mode returns. We first sized 16 sinks on a 2-unit diode (38.1 uA a side at tt), which missed the settling row at slow by 33 ns. The redesign doubled the sink current on the same row of units (section Redesign for slew), 3.2 times the model's 23.5 uA.
+- Rz. The nulling resistor was 18.5 kOhm for the first second stage. With twice the current the zero moved low and the noise bandwidth grew past the noise_model row, so Rz is 13.2 kOhm.
 - Headroom (R14). The tail cascode's drain follows the pair's source, so its gate comes from the tail current itself through the bias resistor and tracks the current, not VCN. No sink in the second stage is cascoded.
-
-These choices came from scratch ngspice runs of the schematic with the kit's corner models, outside the repository. Their figures are below so the choice can be followed. The settling figures come from a transient with ideal 1 kOhm switches. That deck is not a project bench, and the settling row waits for the settling bench of the whole integrator.
-
-| second-stage sinks per side (uA at tt) | Cc (pF) | phase margin tt / slow / fast (deg) | step through zero, tt / slow / fast (ns) |
-|---|---|---|---|
-| 10 (23.8) | 0.8 | 78.8 / 77.3 / 81.0 | 188 / 253 / 149 |
-| 14 (33.3) | 0.8 | 77.8 / 76.4 / 80.0 | 135 / 168 / 113 |
-| 10 (23.8) | 0.5 | 71.0 / 70.9 / 70.6 | 150 / 191 / 124 |
-| 12 (28.6) | 0.5 | 71.3 / 71.0 / 71.8 | 128 / 167 / 108 |
-| 14 (33.3) | 0.5 | 71.6 / 70.9 / 72.4 | 115 / 166 / 96 |
-
-These rows ran before the tail got its cascode and before the CMFB pair grew to 8/2. Their phase margins come from an earlier loop-gain deck with ideal capacitors and without the switch devices, which read about 10 degrees lower than benches/loopgain.sp gives for the same circuit. The chosen point with the final netlist, the 1 kOhm ideal switches and the steps of the plan's settling bench settles as follows. The extracted column is the netlist of this release's signoff run in the same scratch transient, at slow only.
-
-| step | tt | slow | fast | slow, extracted |
-|---|---|---|---|---|
-| full-scale step through zero (ns) | 106 | 154 | 93 | 142 |
-| full-scale step from the swing edge inward (ns) | 99 | 143 | 92 | not read |
-| full-scale step ending at the swing edge (ns) | 116 | 169 | 92 | 157 |
-
-In the extracted run of the inward step the scratch deck's phase-1 reset, 1 kOhm from each output to its start level against the OTA, did not hold the outputs at the swing edge. The step read 1.19 V instead of 0.75 V, twice, so that figure is missing. The 14-sink extracted netlist read 177 ns in the same deck.
 
 ## Headroom
 
-Least drain voltage over saturation voltage (vds - vdss of the kit model) in the schematic operating point, with the servo holding the outputs at the centre and at 0.85 V and 2.45 V per side. Every device keeps at least 0.1 V.
+Least drain voltage over saturation voltage (vsat of the kit's PSP model, vds - vdss) in the schematic operating point of the openloop deck, with the servo holding the outputs at the centre and at 0.85 V and 2.45 V per side. The sink row is read where its own output is low and the driver row where its own output is high, the other rows as the least over the three points. The figures come from scratch copies of the run folders of `signoff sim signoff/first_integrator.toml openloop --corner tt,slow,fast --schematic`, which printed each device's vds, vdss and vsat after each of the deck's three operating points. Every device keeps at least 0.1 V.
 
 | device | tt | slow | fast |
 |---|---|---|---|
 | tail | 0.24 | 0.19 | 0.30 |
-| tail cascode | 0.23 | 0.29 | 0.16 |
-| first-stage loads | 0.76 | 0.85 | 0.69 |
-| second-stage sink at 0.85 V | 0.64 | 0.68 | 0.59 |
-| driver at 2.45 V | 0.60 | 0.36 | 0.83 |
+| tail cascode | 0.23 | 0.29 | 0.15 |
+| first-stage loads | 0.92 | 0.97 | 0.88 |
+| second-stage sink at 0.85 V | 0.58 | 0.64 | 0.52 |
+| driver at 2.45 V | 0.52 | 0.29 | 0.73 |
 | CMFB tail | 0.60 | 0.58 | 0.62 |
 
-The openloop bench prints the tail node and the first-stage drains (tail_v, o1p_v, o1n_v) at the centre and at both edges.
+- Against the previous release's second stage the sinks lose 0.04 to 0.07 V and the drivers 0.06 to 0.11 V, since both carry twice the current. The first-stage loads gain 0.12 to 0.19 V, because the drivers' larger gate drive pulls the first-stage outputs down. The other rows moved by less than 1 mV.
+- The output common mode sits 7 to 13 mV under VCM in these points, so the low edge is that much under 0.85 V and the high edge under 2.45 V.
+- The openloop bench prints the tail node and the first-stage drains (tail_v, o1p_v, o1n_v) at the centre and at both edges.
 
 ## Benches
 
@@ -85,71 +69,74 @@ The openloop bench prints the tail node and the first-stage drains (tail_v, o1p_
 
 ## Results
 
-Figures from `signoff run signoff/first_integrator.toml` of this release (`make test`), on the netlist that Magic extracted inside signoff with parasitics = "rc": 2,383 wiring resistors and 1,537 fF of wiring capacitance, with the header "ota, extracted by Magic". The bias block beside it is extracted with capacitance only, as before. The schematic column comes from `signoff sim signoff/first_integrator.toml loopgain --schematic` and the same for openloop, at each corner.
+Figures from `signoff run signoff/first_integrator.toml` of this release (`make signoff`), on the netlist that Magic extracted inside signoff with parasitics = "rc": 2,281 wiring resistors and 1,536 fF of wiring capacitance, with the header "ota, extracted by Magic". The bias block beside it is extracted with capacitance only, as before. The schematic column comes from `signoff sim signoff/first_integrator.toml loopgain --schematic` and the same for openloop, at each corner.
 
 | figure | tt | slow | fast | schematic tt / slow / fast |
 |---|---|---|---|---|
-| dc_gain_db | 81.14 | 80.77 | 81.09 | 81.15 / 80.78 / 81.10 |
-| dc_gain_edge_db | 80.05 | 79.53 | 79.98 | 80.07 / 79.55 / 80.00 |
-| gbw_mhz, 0.5 pF load | 33.83 | 28.85 | 40.00 | 51.72 / 41.86 / 64.33 |
-| phase_margin_deg | 73.07 | 75.88 | 70.09 | 84.89 / 86.92 / 82.56 |
-| crossover_mhz | 16.25 | 13.56 | 19.61 | 19.47 / 15.86 / 24.07 |
-| gain_margin_db | 25.24 | 25.68 | 24.50 | 21.00 / 21.51 / 20.18 |
-| cm_phase_margin_deg | 55.12 | 57.98 | 52.14 | 60.05 / 63.16 / 56.47 |
-| cm_crossover_mhz | 4.04 | 3.43 | 4.77 | 4.72 / 3.99 / 5.62 |
-| tail_v, centre (V) | 0.760 | 0.707 | 0.810 | |
-| o1p_v, centre (V) | 2.304 | 1.967 | 2.624 | |
-| output common mode, centre (V) | 1.641 | 1.638 | 1.644 | |
+| dc_gain_db | 81.54 | 81.18 | 81.47 | 81.58 / 81.21 / 81.52 |
+| dc_gain_edge_db | 79.85 | 79.04 | 79.72 | 79.90 / 79.10 / 79.79 |
+| gbw_mhz of openloop, 0.5 pF load | 34.09 | 28.30 | 41.12 | 42.69 / 33.30 / 54.96 |
+| phase_margin_deg | 77.10 | 79.77 | 74.23 | 87.17 / 88.95 / 85.09 |
+| crossover_mhz | 17.29 | 14.32 | 20.96 | 20.10 / 16.31 / 24.94 |
+| gain_margin_db | 24.61 | 25.00 | 23.92 | 20.55 / 21.01 / 19.76 |
+| cm_phase_margin_deg | 55.41 | 58.07 | 52.62 | 60.84 / 63.80 / 57.39 |
+| cm_crossover_mhz | 3.98 | 3.39 | 4.70 | 4.73 / 3.99 / 5.62 |
+| tail_v, centre (V) | 0.760 | 0.706 | 0.810 | |
+| o1p_v, centre (V) | 2.153 | 1.851 | 2.433 | |
+| output common mode, centre (V) | 1.641 | 1.637 | 1.643 | |
 
-- dc_gain, phase_margin and cm_phase_margin of the specification are met at all three corners, and so are the own rows ota_dc_gain_edge (50 dB) and ota_gbw (the model's 11.19 MHz at slow).
-- Extraction costs about 12 degrees of differential margin and 5 degrees of common-mode margin. The wiring adds about 75 fF to each first-stage node, 37 fF to TAIL and 107 fF to each node between Rz and Cc, of which 50 fF lies across Cc (figures of the 14-sink layout, whose first stage is the same).
-- The layout measures 33,877 um2. The 34-unit row of second-stage sinks sets its width.
+- dc_gain, phase_margin and cm_phase_margin of the specification are met at all three corners, and so are the own rows ota_dc_gain_edge (50 dB) and ota_gbw (the model's 11.19 MHz at slow, section Noise).
+- Extraction costs about 10 degrees of differential margin and 5 degrees of common-mode margin.
+- The layout measures 165.7 by 204.3 um, 33,859 um2. The 33-unit row of second-stage sinks sets its width, and the 4 um supply tracks made the channel 5.6 um taller.
 
 ## Supply current and rejection
 
-The row psrr takes 20 fixed-seed mismatch samples at each corner after extraction. The figures below come from the `signoff run signoff/first_integrator.toml --only spec` run of this release's content, as minimum to maximum over the 20 samples with the mean in brackets.
+The row psrr takes 20 fixed-seed mismatch samples at each corner after extraction. The figures below come from the `signoff run signoff/first_integrator.toml` run of this release, as minimum to maximum over the 20 samples with the mean in brackets.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| psrr_db | 98.0 to 119.9 (104.3) | 83.5 to 114.4 (100.8) | 101.2 to 125.0 (106.6) |
-| cmrr_db | 89.8 to 129.8 (102.4) | 89.6 to 121.2 (102.3) | 89.4 to 121.8 (102.2) |
-| supply_dm_db | -51.7 to -30.1 | -47.9 to -17.3 | -54.9 to -31.3 |
-| supply_cm_db | -58.6 to -57.2 | -56.8 to -44.5 | -60.6 to -59.3 |
-| dm_gain_db at 10 kHz | 67.9 to 68.5 | 65.9 to 66.7 | 69.8 to 70.2 |
-| output common mode (V) | 1.63 to 1.66 | 1.62 to 1.66 | 1.63 to 1.66 |
-| supply_current_ua, no mismatch | 129.9 | 94.1 | 178.2 |
-| of which bias, ota (uA) | 29.2, 100.7 | 21.6, 72.4 | 39.4, 138.8 |
+| psrr_db | 93.0 to 117.5 (104.7) | 87.1 to 124.7 (101.3) | 95.5 to 117.1 (107.4) |
+| cmrr_db | 92.0 to 131.5 (104.0) | 91.7 to 118.7 (104.1) | 91.8 to 131.4 (103.2) |
+| supply_dm_db | -49.3 to -24.8 | -58.0 to -21.1 | -47.1 to -25.4 |
+| supply_cm_db | -58.6 to -57.6 | -56.8 to -44.4 | -60.7 to -59.6 |
+| dm_gain_db at 10 kHz | 67.8 to 68.5 | 65.9 to 66.8 | 69.7 to 70.2 |
+| cm_miss_mv, output common mode from VCM | 0.8 to 26.7 | 0.4 to 30.9 | 3.2 to 23.4 |
+| supply_current_ua, no mismatch | 206.7 | 149.5 | 283.7 |
+| of which bias, ota (uA) | 29.2, 177.5 | 21.6, 127.8 | 39.4, 244.3 |
 
-- psrr (55 dB) is met with 28.5 dB to spare at slow, and supply_current (400 uA) with 222 uA to spare at fast.
-- A run of the same bench without mismatch reads 132.6 dB at tt, the layout's own asymmetry. The samples bring it down by 13 to 35 dB, so the row reads mismatch, not residue.
-- The slow corner holds the low tail. Its supply_cm_db reaches -44.5 dB in one sample against about -56 dB in the others, as if a device there had left saturation. We did not look into that sample's operating point. The tail and its cascode keep the least headroom at slow (section Headroom).
-- The CMFB amplifier's own offset moves the output common mode by up to 43 mV in a sample (cm_miss_mv in the 300-sample run below), so psrr and quiescent allow 0.1 V there, as loopgain does, where openloop allows 20 mV without mismatch.
-- KLU runs the psrr deck in 5.4 s against 10.3 s with the default solver on one sample at tt, with psrr_db 105.063 against 105.064 dB, cmrr_db 129.837 against 129.835 dB and dm_gain_db equal to the printed digits, so the deck uses it.
+- psrr (55 dB) is met with 32.1 dB to spare at slow, and supply_current (400 uA) with 116 uA to spare at fast. The redesign for slew added 77, 55 and 105 uA at tt, slow and fast, all of it in the second stage.
+- Runs of the same bench without mismatch (`--samples 0`, extracted) read 133.5, 132.6 and 133.9 dB, the layout's own asymmetry. The samples bring it down by 8 to 46 dB, so the row reads mismatch, not residue.
+- The slow corner holds the low tail. Its supply_cm_db reaches -44.4 dB in one sample against about -56 dB in the others, as if a device there had left saturation. We did not look into that sample's operating point. The tail and its cascode keep the least headroom at slow (section Headroom).
+- The CMFB amplifier's own offset moves the output common mode by up to 40 mV in a sample (cm_miss_mv of the 300-sample run below), so psrr and quiescent allow 0.1 V there, as loopgain does, where openloop allows 20 mV without mismatch.
+- KLU runs the psrr deck in 5.4 s against 10.3 s with the default solver on one sample at tt of the previous release's OTA, with psrr_db 105.063 against 105.064 dB, cmrr_db 129.837 against 129.835 dB and dm_gain_db equal to the printed digits, so the deck uses it.
 
-`make mc` runs the psrr bench with 300 samples at each corner outside CI (`signoff sim ... --samples 300`) and writes the worst, mean and spread of psrr_db with orchardcells/views/spread.py. Its run on this release's content took 27 minutes with four runs at a time on the 8-core machine, beside other work.
+`make mc` runs the psrr bench with 300 samples at each corner outside CI (`signoff sim ... --samples 300`) and writes the worst, mean and spread of psrr_db with orchardcells/views/spread.py. Its run on this release's content took 8.8 minutes with six runs at a time on the 8-core machine.
 
 | corner | samples | worst psrr_db | worst sample | mean | sigma |
 |---|---|---|---|---|---|
-| tt | 300 | 93.7 | 169 | 105.6 | 5.5 |
-| slow | 300 | 77.4 | 95 | 100.4 | 7.5 |
-| fast | 300 | 96.3 | 169 | 108.4 | 5.7 |
+| tt | 300 | 91.6 | 153 | 105.3 | 6.6 |
+| slow | 300 | 77.8 | 235 | 100.4 | 7.8 |
+| fast | 300 | 94.5 | 153 | 108.0 | 7.0 |
 
-- Every one of the 900 runs read a figure. Over them cmrr_db reads 89.4 dB at least, supply_cm_db -43.1 dB at most (slow), and the output common mode stays within 1.608 V to 1.670 V.
-- At slow the five lowest samples read 77.4, 78.7, 80.2, 81.4 and 82.4 dB, a tail of the spread rather than a lone outlier.
+- Every one of the 900 runs read a figure. Over them cmrr_db reads 88.0 dB at least, supply_cm_db -43.2 dB at most (slow), the output common mode stays within 1.610 V to 1.670 V, and cm_miss_mv reaches 40.2 mV.
+- At slow the five lowest samples read 77.8, 78.6, 82.7, 83.0 and 83.1 dB. The previous release's OTA read 93.7, 77.4 and 96.3 dB worst over the same seeds, so the redesign moved the worst sample by less than the spread.
 
 ## Faults
 
-The miller_cap_halved patch gives each Miller capacitor 5 units instead of 10 in the sizing table, and the fault rebuilds the netlists and the GDS. We ran the patched schematic through benches/loopgain.sp with `signoff sim --schematic` at each corner before the fault ran.
+The miller_cap_halved patch gives each Miller capacitor 5 units instead of 10 in the sizing table, and the fault rebuilds the netlists and the GDS. Before the fault ran on the redesigned OTA we ran the patched schematic through benches/loopgain.sp with `signoff sim --schematic` at each corner, and predicted the extracted fault run by the shift that extraction had given variant 3 (section Redesign for slew), -14.5 degrees of differential and -5 degrees of common-mode margin.
 
-| corner | phase margin, schematic (deg) | phase margin, extracted fault run (deg) | CM phase margin, schematic (deg) | CM phase margin, extracted fault run (deg) |
-|---|---|---|---|---|
-| tt | 64.1 | 53.4 | 44.2 | 35.4 |
-| slow | 66.5 | 56.0 | 47.6 | 38.5 |
-| fast | 61.3 | 50.7 | 40.5 | 32.3 |
+| corner | phase margin, schematic | predicted after extraction | extracted fault run | CM phase margin, schematic | predicted after extraction | extracted fault run |
+|---|---|---|---|---|---|---|
+| tt | 67.4 | 52.9 | 57.3 | 48.0 | 43.0 | 39.0 |
+| slow | 69.9 | 55.4 | 60.0 | 51.2 | 46.2 | 41.8 |
+| fast | 64.6 | 50.1 | 54.5 | 44.5 | 39.5 | 36.2 |
 
-- We first predicted the fault for the 14-sink OTA, before its fault ran: 61.7, 64.0 and 59.0 degrees differential and 42.6, 46.0 and 38.8 degrees common mode on the schematic. Its extracted fault run then read 51.6, 54.1 and 49.0 degrees. The table's schematic figures for the 16-sink OTA were run after its fault run.
-- miller_cap_halved must fail spec:phase_margin and is caught at all three corners after extraction. On the schematic the 16-sink OTA keeps 61 to 67 degrees with Cc halved and would survive, so the catch rests on the 10 degrees the extraction costs. This is R15's concern, and with Rz on the second pole the second-stage current moves the halved-Cc margin little.
-- miller_cap_halved_cm applies the same patch and must fail spec:cm_phase_margin, since the Miller capacitors compensate the common-mode loop too. It is caught at all three corners.
+Margins are in degrees, and the extracted column comes from the fault runs of `signoff run signoff/first_integrator.toml` of this release.
+
+- miller_cap_halved must fail spec:phase_margin. It is caught at tt and fast. At slow the halved Cc reads 60.01 degrees and passes by 0.01 degree. The extraction cost the halved OTA about 10 degrees, not the 14.5 we took from variant 3, so our differential prediction was 4.4 to 4.6 degrees low, and the common-mode one 3.3 to 4.4 degrees high.
+- On the schematic the halved Cc keeps 64.6 to 69.9 degrees and would survive everywhere, so the catch rests on the extraction, as in the previous release (R15). The redesign made this thinner, since the doubled second stage lifts the halved margin.
+- miller_cap_halved_cm applies the same patch and must fail spec:cm_phase_margin, since the Miller capacitors compensate the common-mode loop too. It is caught at all three corners, 3.2 to 8.8 degrees under the row.
+- In the previous release the same patch read 53.4, 56.0 and 50.7 degrees and 35.4, 38.5 and 32.3 degrees common mode.
 - tail_mirror_halved halves the first-stage tail and must fail spec:settling. Its prediction and runs are in section Settling, under The tail fault.
 
 ## Noise
@@ -168,46 +155,47 @@ The post script benches/noise_figures.py reads the deck's densities and transfer
 - The model's terms come from `ota_noise_terms` in the model (orchardcells/model/point.py) for the built OTA, with Cc = 0.50 pF and 40 um2 per pair device from the sizing table, beta = 0.755 and the corner's temperature. GBW is the summing node's measured closed-loop bandwidth f_cl over beta, the figure that the model's noise bandwidth (pi/2) beta GBW stands for, and gm1 = 2 pi GBW Cc as in the model.
 - model_error_db is the worst of the four ratios in dB of power. sizing_point_error_db is the same against the model at its own sizing point (Cc = 0.8 pF, 13.54 MHz at tt, with the model's corner factors), a figure without a row.
 
-Figures of `signoff sim signoff/first_integrator.toml noise --corner C` on the extracted cells, and the same with `--schematic`. Densities are in nV/rtHz, the in-band and sampled figures in uV rms, and the errors are measured over model.
+Figures of the noise bench in `signoff run signoff/first_integrator.toml` of this release, on the extracted cells, and of `signoff sim signoff/first_integrator.toml noise --corner tt,slow,fast --schematic`. Densities are in nV/rtHz, the in-band and sampled figures in uV rms, and the errors are measured over model.
 
 | figure | tt | slow | fast | schematic tt / slow / fast |
 |---|---|---|---|---|
-| closed_loop_mhz | 19.88 | 16.06 | 24.74 | 20.00 / 15.92 / 25.40 |
-| loop_product_mhz, \|T\| f at 1 MHz | 20.03 | 16.07 | 25.11 | 21.54 / 17.18 / 27.19 |
-| gm1_us of the model's chain | 82.7 | 66.8 | 103.0 | 83.2 / 66.3 / 105.7 |
-| white_density_nv | 21.55 | 20.54 | 21.94 | 21.54 / 20.53 / 21.93 |
-| model_white_density_nv | 20.02 | 19.63 | 19.60 | 19.96 / 19.72 / 19.35 |
-| flicker_density_1khz_nv | 174.5 | 156.4 | 189.4 | 174.5 / 156.3 / 189.3 |
+| closed_loop_mhz | 19.96 | 16.01 | 25.01 | 20.06 / 15.94 / 25.46 |
+| loop_product_mhz, \|T\| f at 1 MHz | 20.11 | 16.14 | 25.20 | 21.63 / 17.25 / 27.30 |
+| gbw_mhz, closed_loop_mhz over beta | 26.45 | 21.21 | 33.13 | 26.57 / 21.13 / 33.74 |
+| gm1_us of the model's chain | 83.1 | 66.6 | 104.1 | 83.5 / 66.4 / 106.0 |
+| white_density_nv | 21.56 | 20.56 | 21.95 | 21.55 / 20.54 / 21.94 |
+| model_white_density_nv | 19.98 | 19.66 | 19.50 | 19.93 / 19.70 / 19.32 |
+| flicker_density_1khz_nv | 174.8 | 156.6 | 189.6 | 174.8 / 156.6 / 189.6 |
 | model_flicker_density_1khz_nv | 162.6 | 162.6 | 162.6 | 162.6 |
-| flicker_slope | 1.036 | 1.035 | 1.038 | 1.035 / 1.035 / 1.038 |
-| in_band_rms_uv | 9.27 | 8.33 | 10.02 | 9.27 / 8.33 / 10.02 |
+| flicker_slope | 1.035 | 1.035 | 1.038 | 1.035 / 1.035 / 1.038 |
+| in_band_rms_uv | 9.28 | 8.34 | 10.04 | 9.28 / 8.34 / 10.04 |
 | model_in_band_rms_uv | 8.74 | 8.73 | 8.73 | 8.74 / 8.73 / 8.73 |
-| sampled_rms_uv | 131.6 | 113.0 | 147.4 | 136.2 / 116.3 / 151.2 |
+| sampled_rms_uv | 133.6 | 114.7 | 149.3 | 138.6 / 118.6 / 152.7 |
 | model_sampled_rms_uv | 111.9 | 98.6 | 122.2 | 111.9 / 98.6 / 122.2 |
-| white_density_error_db | 0.64 | 0.40 | 0.98 | 0.66 / 0.35 / 1.09 |
-| flicker_density_1khz_error_db | 0.61 | -0.34 | 1.32 | 0.61 / -0.34 / 1.32 |
-| in_band_error_db | 0.51 | -0.41 | 1.20 | 0.51 / -0.41 / 1.20 |
-| sampled_error_db | 1.41 | 1.18 | 1.63 | 1.71 / 1.44 / 1.85 |
-| model_error_db | 1.41 | 1.18 | 1.63 | 1.71 / 1.44 / 1.85 |
-| sizing_point_error_db | 3.45 | 3.64 | 3.21 | 3.75 / 3.89 / 3.43 |
+| white_density_error_db | 0.66 | 0.39 | 1.03 | 0.68 / 0.36 / 1.11 |
+| flicker_density_1khz_error_db | 0.63 | -0.33 | 1.33 | 0.63 / -0.33 / 1.33 |
+| in_band_error_db | 0.53 | -0.40 | 1.21 | 0.53 / -0.40 / 1.22 |
+| sampled_error_db | 1.54 | 1.32 | 1.74 | 1.86 / 1.60 / 1.94 |
+| model_error_db | 1.54 | 1.32 | 1.74 | 1.86 / 1.60 / 1.94 |
+| sizing_point_error_db | 3.58 | 3.77 | 3.32 | 3.90 / 4.06 / 3.52 |
 
-- The noise_model row (1.76 dB, tt only) is met after extraction with 0.35 dB to spare. `signoff run signoff/first_integrator.toml --only spec` read the same 1.41 dB. The schematic at fast misses it by 0.09 dB, as design information.
-- Each extracted run took 36 to 40 s on one core, the schematic runs 9 to 18 s.
+- The noise_model row (1.76 dB, tt only) is met after extraction with 0.22 dB to spare, against 0.35 dB in the previous release. The schematic misses it by 0.10 dB at tt and 0.18 dB at fast, as design information.
+- The own row ota_gbw reads gbw_mhz of this bench, the model's own GBW, and keeps 10.0 MHz over the model's 11.19 MHz at slow. openloop's gbw_mhz, the unity-gain frequency with the 0.5 pF load alone, lies above the Rz zero and reads 28.30 MHz at slow, so it is printed without a row.
 - The schematic at slow needs gmin stepping for its operating point. With current sources on the switch replicas Newton fell back on a transient there, which left the outputs 0.2 V apart, and the deck stopped.
 
 ### Hand comparisons
 
-- In band. F ln(8000/500) at the 1 kHz density plus S_w x 7500 Hz gives 8.79e-11 V2 at tt after extraction against the integral's 8.59e-11 V2 (0.10 dB), and the same 0.10 to 0.11 dB at every corner. The fitted flicker falls a little faster than 1/f.
-- Sampled. S_w (pi/2) f_cl gives 1.450e-8 V2 at tt after extraction against 1.732e-8 V2 across Cs (0.77 dB), 0.65 to 0.79 dB over the corners and 0.76 to 1.08 dB on the schematic.
+- In band. F ln(8000/500) at the 1 kHz density plus S_w x 7500 Hz gives 8.82e-11 V2 at tt after extraction against the integral's 8.62e-11 V2 (0.10 dB), and the same 0.10 to 0.11 dB at every corner and on the schematic. The fitted flicker falls a little faster than 1/f.
+- Sampled. S_w (pi/2) f_cl gives 1.458e-8 V2 at tt after extraction against 1.785e-8 V2 across Cs (0.88 dB), 0.71 to 0.93 dB over the corners and 0.83 to 1.24 dB on the schematic.
 
 ### Where the model misses
 
-The sampled term is the worst at every corner. At tt after extraction its 1.41 dB splits into 0.64 dB of white density and 0.77 dB of noise bandwidth.
+The sampled term is the worst at every corner. At tt after extraction its 1.54 dB splits into 0.66 dB of white density and 0.88 dB of noise bandwidth. The analysis below was made on the previous release's OTA, whose first stage is the same, when the split read 0.64 and 0.77 dB. The doubled second stage adds its share of the noise bandwidth, which Rz's 5 segments brought back from 2.13 to 1.86 dB on the schematic (section Redesign for slew).
 
 - White density. In the tt schematic operating point the pair's gm is 91.1 uS per side and the loads' 46.8 uS (load ratio 0.51). At 1 MHz, without its flicker, the pair's thermal noise gives gamma = 0.76 against the model's 2/3, and the loads add 0.66 of the pair's noise where the model adds 0.5. The white density is thus 1.27 times 8kT/gm1 against the model's 1.0 (1.0 dB). The model's chain reads gm1 at 83.2 uS, 9 percent low, since f_cl / beta lies below gm1/(2 pi Cc), and that takes back 0.4 dB.
 - Noise bandwidth. A flat density through the transfer to Cs integrates 2.0 dB below (pi/2) f_cl. The switches' resistance with Cs cuts the band (29 MHz on the P half, 48 MHz on the N half), while the summing node's own transfer up to 1 GHz reads 0.6 dB above the single pole. The input density rises above 1 MHz, and this adds 2.8 dB. In the tt schematic Rz gives 20 percent of the summing node's density at 10 MHz and 45 percent at 100 MHz, with the second-stage sinks and drivers. The single pole misses both the switches' filtering and the noise of Rz and the second stage, which nearly cancel.
 - Flicker. The pair gives 72 percent of the 1 kHz density and the PMOS loads the rest, which the model leaves out. The pair alone reads 149.6 nV/rtHz at 1 kHz, 0.72 dB below the model's coefficient, which takes the kit notes' 57.5 nV/rtHz for 160 um2 at about 30 uA. Our pair devices carry 6.9 uA each. The two errors leave the term 0.61 dB high at tt. The PMOS flicker in the kit falls as 1/f^1.15, the NMOS as 1/f.
-- Sizing point. The built OTA has Cc = 0.5 pF where the model sized 0.8 pF, so its sampled variance is 0.8/0.5 times the model's point (2.0 dB) before any of the above. The OTA's sampled term in band is 1.73e-8/128 = 1.35e-10 V2 at tt after extraction, against the model report's 6.11e-11 V2 (96.7 dB alone). In the model's budget this term alone lowers the total SNR by about 0.3 dB.
+- Sizing point. The built OTA has Cc = 0.5 pF where the model sized 0.8 pF, so its sampled variance is 0.8/0.5 times the model's point (2.0 dB) before any of the above. The OTA's sampled term in band is 1.785e-8/128 = 1.39e-10 V2 at tt after extraction, against the model report's 6.11e-11 V2 (96.7 dB alone). In the model's budget this term alone lowers the total SNR by about 0.3 dB.
 
 ## Noise gain to the input
 
@@ -241,34 +229,34 @@ For this integrator the plan's reading gives g = 1 and h = 1 + Cp/Ci = 1.042, an
 benches/settling.sp runs the extracted bias and OTA in the integration network of netlist/ota_bench.spice, now clocked. Each half has its phase-1 gates (PH1D on the input, PH1 from the summing side of Cs to VCM), its phase-2 gates (PH2D on the DAC side, PH2 to the summing node) and two D-selected DAC switches, a PMOS to REFP and an NMOS to REFN. D high gives the INP half REFP and the INN half REFN. The Cs, Ci, wiring and 0.5 pF load capacitors are the cap_cmim of loopgain, and CMFB_OUT is joined to CMFB_IN as in first_integrator. The phases, D and the input come from ideal sources with 1 ns edges, scaled from a clock supply of their own. benches/settling_schedule.py holds the phase table of the plan and writes the sources into benches/settling_stimulus.spice, which `make` rebuilds and signoff holds equal to the committed file.
 
 - Until 50 ns the deck shorts each Ci and gives each summing node 1 MOhm to VCM, with phase 1 on, so the state starts at zero. Newton still landed on the state with the pair off at fast after extraction, so the deck searches its operating point with `optran`, a pseudo-transient from the hints, which found the running state at every corner (R21). signoff notes that this operating point came from ngspice's transient fallback, and the guards below are what hold it.
-- The start is held to its guards before the transient. The output and summing-node common modes must lie within 0.1 V of VCM, the outputs within 0.1 V of each other, and the OTA's TAIL above 0.3 V. A start that misses them writes its values and runs no transient, and the post script prints the failed step (settle_ns 1000, step_error_pct 100, slew 0), so a dead amplifier fails the row rather than voiding the run (R19).
+- The start is held to its guards before the transient. The output and summing-node common modes must lie within 0.1 V of VCM, the outputs within 0.1 V of each other, and the OTA's TAIL above 0.3 V. A start that misses them writes its values and runs no transient, and the post script prints the failed step (settle_ns 1000, step_error_pct 100, slew 0), so a dead amplifier fails the row rather than voiding the run (R19). Where ngspice finds no operating point at all, the deck writes a start with the held flag -1 and the post script prints the same failed step without the common-mode offsets.
 - Sixteen clocks at zero input with D alternating come first. Then one transient runs the three full-scale steps of 0.75 V, each with its phase 2 stretched to 1 us and its start set by clocked cycles: through zero (-0.375 V to +0.375 V), to the swing edge (+0.85 V to +1.6 V) and from it (+1.6 V to +0.85 V). The run is 12.65 us, 25.9 clock periods (R22).
 - The post script benches/settling_figures.py reads each step from the 50 percent point of PH2. settle_ns is the worst of the three last entries into a band of 0.75 mV around the value 1 us later, and a step more than 2 percent off 0.75 V reads 1000 ns. slew_v_per_us is the least of the three largest 2 ns rates in the step's direction, counted after the output has passed its pre-step value for the last time (R23), and slew_mean_v_per_us the least mean rate between 30 and 70 percent of the step. It also prints the step error and the wrong-way kick of each step, and the output and summing-node common modes from VCM at the end of the last phase 2 that is not stretched.
 - Own rows hold the step error to 2 percent and the two common modes to 50 mV and 100 mV.
 
-Figures from `signoff sim signoff/first_integrator.toml settling --corner tt,slow,fast` on this release's content, extracted with wire resistance.
+Figures from the settling bench in `signoff run signoff/first_integrator.toml` of this release, extracted with wire resistance.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| settle_ns, worst of three | 170.3 | 232.9 | 104.1 |
-| through zero, to the edge, from the edge (ns) | 129.1, 168.4, 170.3 | 220.5, 232.9, 228.5 | 104.1, 103.5, 103.8 |
-| slew_v_per_us, least of three | 29.1 | 16.7 | 47.7 |
-| slew_mean_v_per_us, least of three | 23.5 | 13.6 | 39.2 |
+| settle_ns, worst of three | 95.1 | 124.7 | 72.6 |
+| through zero, to the edge, from the edge (ns) | 93.9, 95.1, 93.4 | 122.2, 124.7, 121.1 | 72.1, 72.6, 72.0 |
+| slew_v_per_us, least of three | 46.0 | 32.0 | 65.9 |
+| slew_mean_v_per_us, least of three | 34.7 | 22.4 | 52.0 |
 | ITAIL/Cc with 50 fF of wiring across Cc (V/us) | 26.0 | 17.1 | 39.4 |
-| step_error_pct, worst | 0.014 | 0.016 | 0.017 |
-| kick, wrong way (V) | 0.71 | 0.71 | 0.69 |
-| output_cm_offset_mv | 3.6 | 5.2 | 4.7 |
-| summing_cm_offset_mv | 1.9 | 2.8 | 0.4 |
+| step_error_pct, worst | 0.014 | 0.016 | 0.016 |
+| kick, wrong way (V) | 0.64 | 0.64 | 0.63 |
+| output_cm_offset_mv | 7.8 | 10.9 | 6.2 |
+| summing_cm_offset_mv | 0.3 | 0.3 | 0.1 |
 
-- The settling row (200 ns) is missed at slow by 33 ns and met at tt and fast. The slew stretch row (50 V/us) is missed at every corner.
-- At slow the step to the edge goes as follows. The DAC edge kicks the differential output 0.71 V the wrong way through Ci. The OTA is back at its start after 39 ns, reaches 99 percent of the step at 94 ns, overshoots by 170 mV at 121 ns and rings into the band at 183 ns. A hump of 1.0 mV at 213 ns then holds it out of the band until 233 ns. At tt and fast the overshoot is 120 to 146 mV, and the late hump of 0.8 to 2.7 mV decides the last entry there too.
-- The slew follows the first stage. The tail's 14.3, 10.3 and 19.7 uA (3 times ITAIL at the core currents of doc/bias.md) into 0.55, 0.60 and 0.50 pF per side give ITAIL/Cc of the table, within 12 percent of the largest rate at tt and slow and of the mean rate at fast. The largest 2 ns rate at fast reads 21 percent above ITAIL/Cc.
-- The summing nodes hold their common mode through the switched Cs alone once the reset opens, 2.8 mV from VCM at worst.
-- The one-pole model of the plan, run from the time the output passes its start (kick recovery, then slew at the measured rate down to the knee SR tau and a tail with tau = 1/(2 pi f_c) from loopgain's crossover), gives 101, 133 and 79 ns for the step through zero against 129, 221 and 104 ns. It leaves out the overshoot after the slew and the late hump, which take 22 to 40 percent of the time.
+- The settling row (200 ns) is met at every corner, with 75 ns to spare at slow. The slew stretch row (50 V/us) is met at fast and missed at tt and slow.
+- At slow the step to the edge goes as follows. The DAC edge kicks the differential output 0.64 V the wrong way through Ci. The OTA is back at its start after 26 ns, reaches 99 percent of the step at 65 ns, overshoots by 17 mV at 78 ns and settles into the band by 125 ns without a later hump. At tt and fast the overshoot is 25 to 46 mV. The previous release overshot by 120 to 170 mV and left its band again with a hump of about 1 mV.
+- The largest rate reads 1.7 to 1.9 times ITAIL/Cc and the mean rate 1.3 times, so the first stage's Miller bound no longer describes the slew. In the schematic scan the rate rose with the sink current at a fixed first stage. We did not find what carries the first-stage current past ITAIL during the step.
+- The summing nodes hold their common mode through the switched Cs alone once the reset opens, 0.3 mV from VCM at worst.
+- The model's settling at the built OTA, with the measured GBW and slew, reads 66, 82 and 53 ns against the bench's 95, 125 and 73 ns (doc/model.md, section The built OTA). The model's step starts from rest, without the kick and the common-mode excursion.
 
 ### Step control and cost
 
-We chose the step once at tt after extraction, against runs limited to 0.2 ns. Each run below ran alone on two cores (taskset) of the 8-core machine with other runs on the other cores, from a copy of one signoff run folder.
+We chose the step once at tt after extraction, against runs limited to 0.2 ns, on the previous release's OTA. We did not repeat the study on the redesigned OTA, whose step no longer leaves its band late. Each run below ran alone on two cores (taskset) of the 8-core machine with other runs on the other cores, from a copy of one signoff run folder.
 
 | step limit | solver | wall time (s) | per clock (s) | settle_ns | slew_v_per_us |
 |---|---|---|---|---|---|
@@ -290,20 +278,69 @@ We chose the step once at tt after extraction, against runs limited to 0.2 ns. E
 tail_mirror_halved (tests/faults/tail_mirror_halved.patch) gives the tail 3 units over its 2-unit diode instead of 6 in the sizing table, so the tail and its cascode both halve in the schematic and the layout. The patched GDS builds and extracts.
 
 - Prediction, recorded before the fault's bench ran. The tail then carries 1.5 times ITAIL, 0.75 a side, which the fixed loads (3 units on the 2-unit IPLOAD diode at 0.5 times the core current) already take, so the CMFB loads get no share. The bias's IPLOAD/ITAIL ratio is 0.502, 0.500 and 0.504 at tt, slow and fast, and the tail's drain sits below its diode's, so the balance tips against the pair at every corner. The first stage rises, the drivers turn off and both outputs fall to ground, with the summing nodes following through the reset. No working point at any corner (R19).
-- Result. The start guard trips at all three corners on the schematic and after extraction, with the outputs at 4.3 to 5.0 mV, TAIL below 0.3 mV and CMFB_IN 0.06 to 0.47 V below VDD after extraction. With both inputs forced at VCM in a scratch operating point the outputs stay at ground, so this is no dead Newton state.
-- In the fault run of `signoff run` the post script printed settle_ns 1000, step_error_pct 100 and the outputs 1.645 V below VCM at all three corners. signoff still counts no catch, because the settling row fails at slow without the fault too. The fault stays in signoff/pending as `first_integrator:faults:tail_mirror_halved` until the redesigned OTA meets the row.
+- Result on the previous release's OTA. The start guard tripped at all three corners on the schematic and after extraction, with the outputs at 4.3 to 5.0 mV, TAIL below 0.3 mV and CMFB_IN 0.06 to 0.47 V below VDD after extraction. With both inputs forced at VCM in a scratch operating point the outputs stayed at ground, so this is no dead Newton state. signoff counted no catch then, because the settling row failed at slow without the fault too.
+- The redesign left the tail and the first-stage loads as they were, so our prediction for the redesigned OTA, recorded before its fault ran, was the same, no working point at any corner.
+- Result on the redesigned OTA. In the first fault run of `signoff run` ngspice found no operating point at all at slow. The pseudo-transient stopped with its time step too small, every node voltage of that run's extraction read nan, and no start was written, so signoff counted a run without a value and no catch. The deck now writes a start without an operating point (held flag -1), and the post script prints the failed step for it, without the common-mode offsets, which it has no values for. In the second run, on an extraction whose Magic net names differ, the pseudo-transient found the state with the pair off at slow too. The start guard tripped at all three corners with the outputs at 2.9 to 3.3 mV and TAIL within 0.3 mV of ground, the post script printed settle_ns 1000, and the fault was caught.
+
+## Redesign for slew
+
+The OTA of the previous release settled the step to the swing edge in 232.9 ns at slow after extraction, 33 ns over the settling row (R20). We looked at its step before changing it, in a scratch copy of the schematic settling deck at slow that also wrote the first-stage outputs, TAIL, CMFB_IN and the summing nodes.
+
+- The DAC edge kicks OUTP down and OUTN up through Ci. Cc carries the kick on to the first stage, so O1P falls, its driver turns on hard, and OUTP recovers at 36.5 V/us between 10 and 20 ns. O1N rises and turns its driver off, and OUTN has only its class-A sink (about 27 uA at slow), so it moves 3.7 V/us the wrong way over the same 10 ns and later falls at 11.3 V/us.
+- The outputs' common mode therefore rises from 1.637 V to 1.911 V by 22 ns. The CMFB turns the first-stage loads up against it, the rising side slows to 3.8 V/us, and after the slew the common mode undershoots to 1.386 V at 130 ns. It stays more than 10 mV from its final value until 353 ns.
+- The differential error follows the common mode back. It read 5.2 mV at 170 ns and 0.82 mV at 230 ns, the late hump of section Settling.
+
+So the falling output's sink current sets the step, not the first stage's slew. We then ran the schematic settling deck at slow for a scan of the second stage, each point a sizing-table change.
+
+| change against the previous release | settle_ns at slow, schematic | slew_v_per_us at slow, schematic |
+|---|---|---|
+| none, 16 sinks on a 2-unit diode (8 times ILOAD) | 231.8 | 16.2 |
+| 20 sinks (10 times) | 178.7 | 21.6 |
+| 24 sinks (12 times) | 151.4 | 27.0 |
+| 28 sinks (14 times) | 131.5 | 32.2 |
+| 32 sinks (16 times) | 91.4 | 36.7 |
+| 32 sinks, Cc of 8 units | 116.7 | 39.2 |
+| 16 sinks on a 1-unit diode (16 times) | 108.1 | 36.1 |
+| 20 sinks on a 1-unit diode (20 times) | 106.2 | 42.2 |
+
+- A lower Cc slews faster but settles later, since its phase margin falls.
+- A tail of 8 or 10 units (4 and 5 times ITAIL, with the fixed loads raised to match) found no running start in the settling deck at slow. The start guard tripped with TAIL at 2 uV. We did not trace it and kept the tail.
+
+### Variants
+
+Each variant was predicted from schematic runs (settling, loopgain and noise with `--schematic`) before its extraction, and the next was chosen from what the last one showed. The extracted figures come from `signoff sim signoff/first_integrator.toml BENCH --corner tt,slow,fast` in a clone holding the variant. Margins are in degrees, settle_ns in ns, noise_model in dB at tt (row 1.76 dB), supply current in uA at fast.
+
+| variant | change | settle_ns tt / slow / fast, predicted | settle_ns, extracted | phase margin, predicted | phase margin, extracted | CM phase margin, predicted | CM phase margin, extracted | noise_model, predicted / extracted | supply current at fast |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | previous release | 163 / 231.4 / 114.8 (schematic) | 170.3 / 232.9 / 104.1 | | 73.1 / 75.9 / 70.1 | | 55.1 / 58.0 / 52.1 | 1.71 / 1.41 | 178.2 |
+| 1 | 24 sinks on the 2-unit diode | 114.1 / 151.4 / 84.3 | 115.5 / 154.0 / 86.1 | 92.6 / 94.8 / 90.0 | none at tt and slow, 75.4 at fast | 62.9 / 65.9 / 59.3 | none at tt and slow, 54.0 at fast | 1.93 / 1.63 | 232.8 (schematic) |
+| 2 | 16 sinks on a 1-unit diode, the same row | 91.5 / 108.1 / 73.3 | 104.4 / 128.0 / 83.1 | 97.5 / 99.8 / 94.7 | none at any corner | 65.2 / 68.2 / 61.7 | none at any corner | 2.13 / 1.84 | 284.8 (schematic) |
+| 3 | variant 2 with 4 um supply tracks | as variant 2 | not run | margins back | 83.0 / 86.6 / 79.2 | 60 at tt | 59.7 / 62.4 / 56.8 | as variant 2 | |
+| 4 | variant 3 with Rz of 5 segments (13.2 kOhm) | 91.6 / 117.7 / 69.8 | 95.1 / 124.7 / 72.6 | 72.7 / 74.5 / 70.6 | 77.1 / 79.8 / 74.2 | 55.8 / 58.8 / 52.4 | 55.4 / 58.1 / 52.6 | 1.57 / 1.54 | 283.7 |
+
+- Variant 1 settled as predicted, within 3 ns, but loopgain read no common-mode margin at tt and slow after extraction. The opened common-mode loop started at -180 degrees at 10 mHz with 111 dB of gain, a pole in the right half plane, as R24 had seen at two cold crossings.
+- Variant 2 puts the same current as 32 sinks into the row of 16, so the layout keeps its size. It lost 13 to 20 ns to extraction, lost the common-mode margin at every corner, and its noise_model figure passed the row.
+- The common-mode loop. In copies of variant 2's extracted loopgain run at tt, setting every VDD wiring resistor of the extracted OTA to 1 mOhm brought the margin back (60.06 degrees), while the same for VSS, 100 kOhm in place of the 1 MOhm reset path, or 100 GOhm across Ci changed nothing. We read this as the drivers' current running along the 1.2 um VDD track, which carries the CMFB loads' sources and the CMFB_OUT diode's source at different points. A rise of the drivers' current then weakens the CMFB loads against their gate, lowers the first-stage outputs and raises the drivers' current again, a positive common-mode loop inside the cell, and the larger sink current made its gain pass 1. We did not find which track segment carries it. This was our prediction for variant 3, and the 4 um tracks brought the margin back. With every VDD wiring resistor of variant 3 doubled the loop still starts at 0 degrees at tt and slow, and tripled it starts at -180 degrees, so the tracks leave a factor of 2 to 3.
+- Rz. With twice the second-stage gm the LHP zero of the 18.5 kOhm Rz moves low. The schematic phase margin rose to 95 to 100 degrees and the sampled noise across Cs rose by 5 percent (136.2 to 143.0 uV rms at tt), since the loop's band widens. 5 segments brought the schematic's margin to 85 to 89 degrees and the noise to 138.6 uV rms. Variant 4's extracted figures were predicted from variant 3's shift after extraction (-14.5 degrees of margin, -5 degrees of common-mode margin, -0.29 dB of noise_model).
+- Variant 4 is the design. Its settling at slow keeps 75 ns of the row's 200 ns, and the aim of 150 ns holds with 25 ns to spare.
+
+The slew stretch row (50 V/us) stays unmet with 32.0 V/us at slow. The largest rate follows the falling output's class-A sink. In the schematic scan each extra ILOAD of sink added 1.5 to 2.7 V/us at slow, and 20 times ILOAD read 42.2 V/us, so 50 V/us would take more than 24 times ILOAD a side. At 25 times the supply current at fast would reach about 402 uA (variant 4's 283.7 uA and 9 more times 6.57 uA on each side), past the supply row. A class-AB sink, driven from the first stage, is what is left for the stretch row. We did not try it.
 
 ## Weaknesses
 
-- Settling misses its row at slow by 33 ns, and slew misses its stretch row at every corner (section Settling). The late hump of about 1 mV grazes the 0.75 mV band at every corner, so settle_ns jumps by tens of ns with small changes, as the 20 ns step limit showed.
-- The model sized Cc = 0.8 pF with gm/Id = 9 and predicted 125, 158 and 99 ns. Our pair runs near gm/Id = 13 and we chose Cc = 0.5 pF, so the model's settling and halved-tail figures do not describe this OTA, and we did not rerun the model with our sizes.
-- The common-mode margin at fast is 52.1 degrees, 7.1 degrees above its row.
-- gbw_mhz is read with the 0.5 pF next-stage load alone and lies above the Rz zero, so it is not the model's gm1/(2 pi Cc). The loop's crossover over beta (about 0.75) is the closer figure, 18 to 26 MHz after extraction.
-- The output common mode sits 6 to 12 mV below VCM after extraction (cm_miss_mv), set by the CMFB amplifier's low gain against the small mismatch between the tail current and the loads. The tail diode is not cascoded, so its drain sits higher than the tail's.
-- The CM return ratio depends on the bench's reset path. With the 1 GOhm across Ci alone (schematic, before the tail had its cascode), and with 10 MOhm to VCM after extraction at slow, it turned its sign at low frequency, and the OTA's input-to-output common-mode gain with the CMFB open rose from 26 dB to 39 dB at slow with extraction. The settling bench shows the switched integrator holding the summing nodes' common mode within 2.8 mV of VCM without that path.
+- The slew stretch row is missed at tt and slow, with 32.0 V/us at slow. A class-A sink cannot reach 50 V/us there under the supply row, and we did not try a class-AB sink (section Redesign for slew).
+- miller_cap_halved is caught at tt and fast only. At slow the halved Cc reads 60.01 degrees after extraction, and on the schematic it keeps 64.6 to 69.9 degrees everywhere, so the catch rests on what the extraction costs.
+- The common-mode loop through the VDD wiring keeps a factor of 2 to 3 on the wiring's resistance at tt and slow. We did not find the segment that carries it, and the integrator will feed the OTA's VDD through wiring of its own. The crossings were not run, so whether this loop is what R24 saw at two cold crossings is not known.
+- Tails of 8 and 10 units found no running start in the settling deck, and we did not trace why.
+- In the first fault run of the tail fault, ngspice found no operating point at slow on that run's extraction, and in the second it did. The deck now prints a failed step for that case, but the operating point search of a broken circuit depends on the extraction's numbering.
+- The model's settling at the built OTA reads 20 to 43 ns under the bench, since it leaves out the kick and the common-mode excursion (doc/model.md, section The built OTA). Its halved-tail figures are those of its own sizing point, not of this OTA.
+- The common-mode margin at fast is 52.6 degrees, 7.6 degrees above its row.
+- The output common mode sits 7 to 13 mV below VCM after extraction (loopgain's outputs), set by the CMFB amplifier's low gain against the small mismatch between the tail current and the loads. The tail diode is not cascoded, so its drain sits higher than the tail's.
+- The CM return ratio depends on the bench's reset path. With the 1 GOhm across Ci alone (schematic, before the tail had its cascode), and with 10 MOhm to VCM after extraction at slow, it turned its sign at low frequency, and the OTA's input-to-output common-mode gain with the CMFB open rose from 26 dB to 39 dB at slow with extraction. The settling bench shows the switched integrator holding the summing nodes' common mode within 0.3 mV of VCM without that path.
 - Newton at slow needs the hints and the abstol above, and the hints are fixed levels of the three corners. A crossing may need its own.
 - The cell has no VCN and VCP ports, against the issue's port list (see Ports).
 - Magic extracts each rppd body as a node of its own with capacitance only. A lone kit rppd PCell does the same, so the resistor primitive is not the cause, and nothing was mended. With "rc" the kit's rppd model drops part of its body capacitance (postsim=1) while Magic's body node keeps it, about 0.56 fF for each segment 1 um wide.
-- The layout couples O1P to O1N by 26.7 fF, TAIL to ITAIL by 15.7 fF and ZP to OUTP by 50 fF through wiring. The P and N nodes match within 2.7 percent.
-- The noise model misses the white density by 0.4 to 1.0 dB and the noise bandwidth by about 0.8 dB, and the two add to 1.41 dB at tt against the row's 1.76 dB (section Noise). The schematic at fast reads 1.85 dB. The built OTA's smaller Cc doubles the sampled OTA term against the model's sizing point.
-- Mismatch runs only in psrr. The crossings are not run.
+- Before the redesign the layout coupled O1P to O1N by 26.7 fF, TAIL to ITAIL by 15.7 fF and ZP to OUTP by 50 fF through wiring, and the P and N nodes matched within 2.7 percent. We did not measure them again.
+- The noise model misses the white density by 0.4 to 1.0 dB and the noise bandwidth by about 0.9 dB, and the two add to 1.54 dB at tt against the row's 1.76 dB (section Noise). The schematic reads 1.86 dB at tt. The built OTA's smaller Cc doubles the sampled OTA term against the model's sizing point.
+- The sinks mirror one diode unit 16 times, so the diode's own mismatch moves every sink of both sides together. The CMFB takes it up, and mismatch runs only in psrr and `make mc`.
+- The step-control study ran on the previous release's OTA only. The crossings are not run.

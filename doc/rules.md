@@ -29,9 +29,9 @@ The built blocks give the following.
 | block | ptap rings | ntap rings | rings without devices | NMOS gates | PMOS gates |
 |---|---|---|---|---|---|
 | bias | 6 | 3 | 1 | 63 | 50 |
-| ota | 11 | 4 | 5 | 176 | 64 |
+| ota | 11 | 4 | 5 | 174 | 64 |
 
-The rings without devices are those of the rppd resistors. The ring counts equal the device groups that each block generator places, leaving out the cap_cmim array, which has no tap ring. A gate is one finger, so the gate counts are the fingers of the netlist's transistors (the sum of their ng) plus one dummy finger at each end of each row. That is 91 + 22 = 113 in bias and 212 + 28 = 240 in ota. The LVS device counts of 57 and 178 count each kit instance of the netlist once, whatever its fingers, with no dummies but with the resistor segments and capacitor units (49 transistors and 8 rppd segments in bias, 88 transistors, 66 rppd segments and 24 cap_cmim units in ota).
+The rings without devices are those of the rppd resistors. The ring counts equal the device groups that each block generator places, leaving out the cap_cmim array, which has no tap ring. A gate is one finger, so the gate counts are the fingers of the netlist's transistors (the sum of their ng) plus one dummy finger at each end of each row. That is 91 + 22 = 113 in bias and 210 + 28 = 238 in ota. The LVS device counts of 57 and 173 count each kit instance of the netlist once, whatever its fingers, with no dummies but with the resistor segments and capacitor units (49 transistors and 8 rppd segments in bias, 87 transistors, 62 rppd segments and 24 cap_cmim units in ota).
 
 ### What it does not check
 
