@@ -97,8 +97,10 @@ set num_threads=1
 * the failed step rather than voiding the run (R19). Newton lands on the state with the pair off at
 * fast after extraction, with the 1 MOhm paths and the hints, so the operating point is searched by
 * a pseudo-transient from the hints, which finds the running state at every corner.
+* Skip Newton's first iteration too: after it failed on the tail fault's circuit, the pseudo-transient
+* failed as well on some extractions and left no operating point.
 let found = 0
-optran 1 0 0 100n 10u 0
+optran 0 0 0 100n 10u 0
 op
 * A failed operating point leaves no node vectors, so found stays 0 and the start reads as none found
 let found = length(v(vcm))

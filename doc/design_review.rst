@@ -187,7 +187,7 @@ The review of the integrator step gives its findings R19 to R24 in the same form
      - major
      - With the reset across Ci closed and phase 1 on, the network has a second operating point with the pair off, which Newton finds at tt and fast and which meets the current row.
      - 1 MOhm from each summing node to VCM while the reset is closed, and guards on the output and summing-node common modes and on TAIL in the quiescent and settling decks.
-     - Settling bench, built, with the 1 MOhm paths and the guards. After extraction Newton still landed on the dead point at fast with the paths and the hints, where the guard stopped the run. The deck now searches the operating point with optran, which found the running state at every corner, 1.637 to 1.643 V at the outputs of the redesigned OTA. The quiescent bench moves onto first_integrator with that cell, pending as ``unbuilt:bench:quiescent_integrator``.
+     - Settling bench, built, with the 1 MOhm paths and the guards. After extraction Newton still landed on the dead point at fast with the paths and the hints, where the guard stopped the run. The deck now searches the operating point with optran alone, without Newton's first iteration, which found the running state at every corner, 1.637 to 1.643 V at the outputs of the redesigned OTA, and the state with the pair off for the tail fault on every extraction we tried (doc/ota.md, section The tail fault). The quiescent bench moves onto first_integrator with that cell, pending as ``unbuilt:bench:quiescent_integrator``.
    * - R22
      - major
      - Three steps at three corners in runs of their own, with the tail fault repeating them, would not fit the CI time, and the sndr budget's 94 ms a clock is 16 to 80 times too low.

@@ -131,7 +131,7 @@ In-band powers in V2 at the modulator input for a -6 dBFS tone (0.283 V2 of sign
 
 ### The built OTA
 
-The model's settling terms at the OTA as built, from the figures in orchardcells/model/built_ota.toml. GBW is gbw_mhz of `signoff sim signoff/first_integrator.toml noise --corner tt,slow,fast`, the closed-loop bandwidth of the summing node over beta. The slew rate and settle_ns are slew_v_per_us and settle_ns of `signoff sim signoff/first_integrator.toml settling --corner tt,slow,fast`, both on the content of the release that committed this file. The model takes half the differential slew rate per side and applies no corner factor, since each figure was measured at its corner.
+The model's settling terms at the OTA as built, from the figures in orchardcells/model/built_ota.toml. GBW is gbw_mhz of the noise bench, the closed-loop bandwidth of the summing node over beta, in `signoff run signoff/first_integrator.toml` of the release that committed this file. The slew rate and settle_ns are slew_v_per_us and settle_ns of the settling bench in the same run. The model takes half the differential slew rate per side and applies no corner factor, since each figure was measured at its corner.
 
 | corner | GBW (MHz) | slew, differential (V/us) | Cc (pF) | gm1 = 2 pi GBW Cc (uS) | tau (ns) | model settling (ns) | bench settle_ns | integration settling term (V2) |
 |---|---|---|---|---|---|---|---|---|

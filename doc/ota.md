@@ -228,7 +228,7 @@ For this integrator the plan's reading gives g = 1 and h = 1 + Cp/Ci = 1.042, an
 
 benches/settling.sp runs the extracted bias and OTA in the integration network of netlist/ota_bench.spice, now clocked. Each half has its phase-1 gates (PH1D on the input, PH1 from the summing side of Cs to VCM), its phase-2 gates (PH2D on the DAC side, PH2 to the summing node) and two D-selected DAC switches, a PMOS to REFP and an NMOS to REFN. D high gives the INP half REFP and the INN half REFN. The Cs, Ci, wiring and 0.5 pF load capacitors are the cap_cmim of loopgain, and CMFB_OUT is joined to CMFB_IN as in first_integrator. The phases, D and the input come from ideal sources with 1 ns edges, scaled from a clock supply of their own. benches/settling_schedule.py holds the phase table of the plan and writes the sources into benches/settling_stimulus.spice, which `make` rebuilds and signoff holds equal to the committed file.
 
-- Until 50 ns the deck shorts each Ci and gives each summing node 1 MOhm to VCM, with phase 1 on, so the state starts at zero. Newton still landed on the state with the pair off at fast after extraction, so the deck searches its operating point with `optran`, a pseudo-transient from the hints, which found the running state at every corner (R21). signoff notes that this operating point came from ngspice's transient fallback, and the guards below are what hold it.
+- Until 50 ns the deck shorts each Ci and gives each summing node 1 MOhm to VCM, with phase 1 on, so the state starts at zero. Newton still landed on the state with the pair off at fast after extraction, so the deck searches its operating point with `optran`, a pseudo-transient from the hints, which found the running state at every corner (R21). It skips Newton's first iteration and the gmin and source stepping, for the tail fault's sake (section The tail fault). signoff notes that this operating point came from ngspice's transient fallback, and the guards below are what hold it.
 - The start is held to its guards before the transient. The output and summing-node common modes must lie within 0.1 V of VCM, the outputs within 0.1 V of each other, and the OTA's TAIL above 0.3 V. A start that misses them writes its values and runs no transient, and the post script prints the failed step (settle_ns 1000, step_error_pct 100, slew 0), so a dead amplifier fails the row rather than voiding the run (R19). Where ngspice finds no operating point at all, the deck writes a start with the held flag -1 and the post script prints the same failed step without the common-mode offsets.
 - Sixteen clocks at zero input with D alternating come first. Then one transient runs the three full-scale steps of 0.75 V, each with its phase 2 stretched to 1 us and its start set by clocked cycles: through zero (-0.375 V to +0.375 V), to the swing edge (+0.85 V to +1.6 V) and from it (+1.6 V to +0.85 V). The run is 12.65 us, 25.9 clock periods (R22).
 - The post script benches/settling_figures.py reads each step from the 50 percent point of PH2. settle_ns is the worst of the three last entries into a band of 0.75 mV around the value 1 us later, and a step more than 2 percent off 0.75 V reads 1000 ns. slew_v_per_us is the least of the three largest 2 ns rates in the step's direction, counted after the output has passed its pre-step value for the last time (R23), and slew_mean_v_per_us the least mean rate between 30 and 70 percent of the step. It also prints the step error and the wrong-way kick of each step, and the output and summing-node common modes from VCM at the end of the last phase 2 that is not stretched.
@@ -239,7 +239,7 @@ Figures from the settling bench in `signoff run signoff/first_integrator.toml` o
 | figure | tt | slow | fast |
 |---|---|---|---|
 | settle_ns, worst of three | 95.1 | 124.7 | 72.6 |
-| through zero, to the edge, from the edge (ns) | 93.9, 95.1, 93.4 | 122.2, 124.7, 121.1 | 72.1, 72.6, 72.0 |
+| through zero, to the edge, from the edge (ns) | 93.9, 95.1, 93.4 | 122.2, 124.7, 121.1 | 72.1, 72.6, 71.9 |
 | slew_v_per_us, least of three | 46.0 | 32.0 | 65.9 |
 | slew_mean_v_per_us, least of three | 34.7 | 22.4 | 52.0 |
 | ITAIL/Cc with 50 fF of wiring across Cc (V/us) | 26.0 | 17.1 | 39.4 |
@@ -280,7 +280,8 @@ tail_mirror_halved (tests/faults/tail_mirror_halved.patch) gives the tail 3 unit
 - Prediction, recorded before the fault's bench ran. The tail then carries 1.5 times ITAIL, 0.75 a side, which the fixed loads (3 units on the 2-unit IPLOAD diode at 0.5 times the core current) already take, so the CMFB loads get no share. The bias's IPLOAD/ITAIL ratio is 0.502, 0.500 and 0.504 at tt, slow and fast, and the tail's drain sits below its diode's, so the balance tips against the pair at every corner. The first stage rises, the drivers turn off and both outputs fall to ground, with the summing nodes following through the reset. No working point at any corner (R19).
 - Result on the previous release's OTA. The start guard tripped at all three corners on the schematic and after extraction, with the outputs at 4.3 to 5.0 mV, TAIL below 0.3 mV and CMFB_IN 0.06 to 0.47 V below VDD after extraction. With both inputs forced at VCM in a scratch operating point the outputs stayed at ground, so this is no dead Newton state. signoff counted no catch then, because the settling row failed at slow without the fault too.
 - The redesign left the tail and the first-stage loads as they were, so our prediction for the redesigned OTA, recorded before its fault ran, was the same, no working point at any corner.
-- Result on the redesigned OTA. In the first fault run of `signoff run` ngspice found no operating point at all at slow. The pseudo-transient stopped with its time step too small, every node voltage of that run's extraction read nan, and no start was written, so signoff counted a run without a value and no catch. The deck now writes a start without an operating point (held flag -1), and the post script prints the failed step for it, without the common-mode offsets, which it has no values for. In the second run, on an extraction whose Magic net names differ, the pseudo-transient found the state with the pair off at slow too. The start guard tripped at all three corners with the outputs at 2.9 to 3.3 mV and TAIL within 0.3 mV of ground, the post script printed settle_ns 1000, and the fault was caught.
+- Result on the redesigned OTA. In the first fault run of `signoff run` ngspice found no operating point at all at slow. The pseudo-transient stopped with its time step too small, every node voltage of that run's extraction read nan, and no start was written, so signoff counted a run without a value and no catch. The deck now writes a start without an operating point (held flag -1), and the post script prints the failed step for it, without the common-mode offsets, which it has no values for. signoff still counts such a run as giving no value, since ngspice's own error lines stand in its log. In the second run, on an extraction whose Magic net names differ, the pseudo-transient found the state with the pair off at slow too, the start guard tripped at all three corners with the outputs at 2.9 to 3.3 mV and TAIL within 0.3 mV of ground, the post script printed settle_ns 1000, and the fault was caught.
+- The first CI run of the release on six cores then failed the same way at tt, on yet another extraction, while the two-core run beside it caught the fault. The deck had tried Newton's first iteration before the pseudo-transient, and both failed there. In copies of the failing run folders the pseudo-transient alone (`optran 0 0 0 100n 10u 0`) reached the state with the pair off without an error at every corner of the two fault extractions we had kept, and Newton with gmin and source stepping before it did too, but that setting found the state with the pair off on the redesigned OTA at fast as well. The deck now runs the pseudo-transient alone. In copies of the redesigned OTA's signoff run folders at the three corners it moved settle_ns by at most 0.01 ns and slew by 0.003 V/us, and the step error at tt from 0.014 to 0.020 percent. The release's own signoff run, on a new extraction, reads the figures of section Settling.
 
 ## Redesign for slew
 
@@ -308,7 +309,7 @@ So the falling output's sink current sets the step, not the first stage's slew. 
 
 ### Variants
 
-Each variant was predicted from schematic runs (settling, loopgain and noise with `--schematic`) before its extraction, and the next was chosen from what the last one showed. The extracted figures come from `signoff sim signoff/first_integrator.toml BENCH --corner tt,slow,fast` in a clone holding the variant. Margins are in degrees, settle_ns in ns, noise_model in dB at tt (row 1.76 dB), supply current in uA at fast.
+Variants 1, 2 and 4 were predicted from schematic runs (settling, loopgain and noise with `--schematic`) before their extraction, and variant 3 from probes of variant 2's extracted loopgain run. Variants 1 and 2 were extracted side by side, and 3 and 4 were chosen from what those two showed. The extracted figures come from `signoff sim signoff/first_integrator.toml BENCH --corner tt,slow,fast` in a clone holding the variant. Margins are in degrees, settle_ns in ns, noise_model in dB at tt (row 1.76 dB), supply current in uA at fast.
 
 | variant | change | settle_ns tt / slow / fast, predicted | settle_ns, extracted | phase margin, predicted | phase margin, extracted | CM phase margin, predicted | CM phase margin, extracted | noise_model, predicted / extracted | supply current at fast |
 |---|---|---|---|---|---|---|---|---|---|
@@ -332,7 +333,7 @@ The slew stretch row (50 V/us) stays unmet with 32.0 V/us at slow. The largest r
 - miller_cap_halved is caught at tt and fast only. At slow the halved Cc reads 60.01 degrees after extraction, and on the schematic it keeps 64.6 to 69.9 degrees everywhere, so the catch rests on what the extraction costs.
 - The common-mode loop through the VDD wiring keeps a factor of 2 to 3 on the wiring's resistance at tt and slow. We did not find the segment that carries it, and the integrator will feed the OTA's VDD through wiring of its own. The crossings were not run, so whether this loop is what R24 saw at two cold crossings is not known.
 - Tails of 8 and 10 units found no running start in the settling deck, and we did not trace why.
-- In the first fault run of the tail fault, ngspice found no operating point at slow on that run's extraction, and in the second it did. The deck now prints a failed step for that case, but the operating point search of a broken circuit depends on the extraction's numbering.
+- The tail fault's circuit found no operating point at all at one corner of two of the four extractions it met while Newton ran first. The pseudo-transient alone found the state with the pair off at every corner of the two we kept, but a catch that rests on the operating point search of a broken circuit stays fragile, since each extraction numbers its nets anew.
 - The model's settling at the built OTA reads 20 to 43 ns under the bench, since it leaves out the kick and the common-mode excursion (doc/model.md, section The built OTA). Its halved-tail figures are those of its own sizing point, not of this OTA.
 - The common-mode margin at fast is 52.6 degrees, 7.6 degrees above its row.
 - The output common mode sits 7 to 13 mV below VCM after extraction (loopgain's outputs), set by the CMFB amplifier's low gain against the small mismatch between the tail current and the loads. The tail diode is not cascoded, so its drain sits higher than the tail's.
