@@ -47,11 +47,13 @@ The locked limits file signoff/first_integrator.limits.toml is a copy of the spe
 
 ## CI
 
-`.ci/run` checks the tools, makes the venv and runs `make test`, printing the wall time of each step. We ran it for this release's content (the bias block and the OTA with their eight benches, 60 psrr mismatch runs, seven faults, the guard-ring check, the model report and 1,285 unit tests) on two clean clones of 984636f with an empty HOME at the same time, one pinned to two cores and one to the other six. Both ended green with SIGNOFF OPEN. For the last six minutes of the two-core run, two settling runs of our own were on four of the other cores.
+`.ci/run` checks the tools, makes the venv and runs `make test`, printing the wall time of each step. We ran it for this release's content (the bias block and the redesigned OTA with their eight benches, 60 psrr mismatch runs, seven faults, the guard-ring check, the model report and 1,313 unit tests) on two clean clones of fc28c10 with an empty HOME at the same time, one pinned to two cores and one to the other six. Both ended green with SIGNOFF OPEN.
 
 | machine | venv | make test | whole |
 |---|---|---|---|
-| `taskset -c 2-7` | 43 s | 601 s | 644 s |
-| `taskset -c 0,1` | 45 s | 963 s | 1,008 s |
+| `taskset -c 2-7` | 51 s | 613 s | 664 s |
+| `taskset -c 0,1` | 49 s | 979 s | 1,028 s |
 
-Of the 963 s on two cores, the benches at the three corners took 489 s and the faults of signoff 252 s. The settling bench's runs at tt, slow and fast took 140, 158 and 167 s, two at a time on the two cores, and tail_mirror_halved took 20 s with its rebuild, since its start guard trips and no transient runs. The previous release recorded 1,407 s whole on two cores, with six benches and six faults.
+Of the 979 s on two cores, the unit tests took 219 s, the benches at the three corners 498 s and the faults of signoff 226 s. The settling bench's runs at tt, slow and fast took 148, 145 and 163 s, two at a time on the two cores, and tail_mirror_halved's three settling runs 3 to 5 s each after its rebuild, since its start guard trips and no transient runs. The previous release recorded 1,008 s whole on two cores.
+
+An earlier pair on 37aa77a, the same design with Newton's first iteration before the settling deck's pseudo-transient, passed on two cores (1,010 s) and failed on six, where the tail fault's circuit found no operating point at tt and signoff counted no catch (doc/ota.md, section The tail fault).
