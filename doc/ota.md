@@ -325,7 +325,7 @@ Variants 1, 2 and 4 were predicted from schematic runs (settling, loopgain and n
 - Rz. With twice the second-stage gm the LHP zero of the 18.5 kOhm Rz moves low. The schematic phase margin rose to 95 to 100 degrees and the sampled noise across Cs rose by 5 percent (136.2 to 143.0 uV rms at tt), since the loop's band widens. 5 segments brought the schematic's margin to 85 to 89 degrees and the noise to 138.6 uV rms. Variant 4's extracted figures were predicted from variant 3's shift after extraction (-14.5 degrees of margin, -5 degrees of common-mode margin, -0.29 dB of noise_model).
 - Variant 4 is the design. Its settling at slow keeps 75 ns of the row's 200 ns, and the aim of 150 ns holds with 25 ns to spare.
 
-The slew stretch row (50 V/us) stays unmet with 32.0 V/us at slow. The largest rate follows the falling output's class-A sink. In the schematic scan each extra ILOAD of sink added 1.5 to 2.7 V/us at slow, and 20 times ILOAD read 42.2 V/us, so 50 V/us would take more than 24 times ILOAD a side. At 25 times the supply current at fast would reach about 402 uA (variant 4's 283.7 uA and 9 more times 6.57 uA on each side), past the supply row. A class-AB sink, driven from the first stage, is what is left for the stretch row. We did not try it.
+The slew stretch row (50 V/us) stays unmet with 32.0 V/us at slow. Variant 2 read 33.5 V/us there, the best of the four, with the noise_model row missed. The largest rate follows the falling output's class-A sink. In the schematic scan each extra ILOAD of sink added 1.5 to 2.7 V/us at slow, and 20 times ILOAD read 42.2 V/us, so 50 V/us would take more than 24 times ILOAD a side. At 25 times the supply current at fast would reach about 402 uA (variant 4's 283.7 uA and 9 more times 6.57 uA on each side), past the supply row. A class-AB sink, driven from the first stage, is what is left for the stretch row. We did not try it.
 
 ## Weaknesses
 
