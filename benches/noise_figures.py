@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from benches import wrdata
 from orchardcells import sizing
 from orchardcells.dsp import noise
 from orchardcells.model import point
@@ -56,22 +57,10 @@ class Split:
 
 # DATA
 def read_columns(path: Path, columns: int) -> np.ndarray:
-    """Every line of a wrdata file as `columns` finite numbers, or an error naming the first other line."""
-    if not path.is_file():
-        raise NoiseDataError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            values = []
-        if len(values) != columns or not all(math.isfinite(value) for value in values):
-            raise NoiseDataError(f"{path.name} line {number} is not {columns} finite numbers: {line!r}")
-        rows.append(values)
+    rows = wrdata.read_columns(path, columns, NoiseDataError)
     if len(rows) < noise.LEAST_POINTS:
         raise NoiseDataError(f"{path.name} holds {len(rows)} lines, fewer than {noise.LEAST_POINTS}")
-    return np.array(rows)
+    return rows
 
 
 def read_run(folder: Path) -> Run:

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import settling_schedule as schedule
+from benches import wrdata
 
 # STEP LIMITS
 # A step that misses its change by more than this, or never enters its band, reads as the stretched
@@ -60,21 +61,10 @@ class Step:
 
 # DATA
 def read_rows(path: Path, columns: int) -> np.ndarray:
-    """Every line of a wrdata file as `columns` finite numbers, or an error naming the first other line."""
-    if not path.is_file():
-        raise SettlingDataError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != columns or not all(math.isfinite(value) for value in values):
-            raise SettlingDataError(f"{path.name} line {number} is not {columns} finite numbers: {line!r}")
-        rows.append(values)
-    if not rows:
+    rows = wrdata.read_columns(path, columns, SettlingDataError)
+    if not len(rows):
         raise SettlingDataError(f"{path.name} is empty")
-    return np.array(rows)
+    return rows
 
 
 def read_start(folder: Path) -> Start:

@@ -323,10 +323,7 @@ def built_settling(a1: float, vref: float, gbw: float, slew: float, corner: str)
     the PH2 edge with the lag included, and the noise term is the integration settling over the phase.
     """
     corner_factors(corner)
-    for name, value in (("gbw", gbw), ("slew", slew)):
-        if not (math.isfinite(value) and value > 0):
-            raise ValueError(f"{name} must be finite and positive, got {value!r}")
-    tau = 1 / (2 * math.pi * beta(a1) * gbw)
     settle = settle_time(a1, vref, gbw, slew) + SETTLE_LAG
+    tau = 1 / (2 * math.pi * beta(a1) * gbw)
     power = terms.integration_settling(OSR, BITS, vref, a1, slew, tau, PHASE - SETTLE_LAG).power
     return BuiltSettling(tau, settle, power)
