@@ -21,10 +21,10 @@ vcm vcm 0 {common_mode_v}
 * slow after extraction) would otherwise turn the CM return ratio's sign, a loop that the reset
 * breaks every clock in the integrator. The crossovers lie more than two decades above the corner.
 vrefp refp 0 {refp_v}
-xselect_p refp dac_p 0 vdd network_refp_switch
-xdac_p dac_p bottom_p vdd 0 vdd 0 network_tg
+xselect_p refp dac_p 0 vdd vdd switch_refp
+xdac_p dac_p bottom_p vdd 0 vdd 0 switch_tg
 xcs_p top_p bottom_p network_cs
-xsum_p top_p sum_p vdd 0 vdd 0 network_tg
+xsum_p top_p sum_p vdd 0 vdd 0 switch_tg
 xwiring_p sum_p 0 network_wiring
 xci_p sum_p net_p network_ci
 rci_p sum_p net_p 1g
@@ -32,10 +32,10 @@ rdc_p sum_p vcm 1meg
 xload_p net_p 0 network_load
 
 vrefn refn 0 {refn_v}
-xselect_n refn dac_n vdd 0 network_refn_switch
-xdac_n dac_n bottom_n vdd 0 vdd 0 network_tg
+xselect_n refn dac_n vdd 0 0 switch_refn
+xdac_n dac_n bottom_n vdd 0 vdd 0 switch_tg
 xcs_n top_n bottom_n network_cs
-xsum_n top_n sum_n vdd 0 vdd 0 network_tg
+xsum_n top_n sum_n vdd 0 vdd 0 switch_tg
 xwiring_n sum_n 0 network_wiring
 xci_n sum_n net_n network_ci
 rci_n sum_n net_n 1g

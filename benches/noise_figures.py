@@ -5,12 +5,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.constants import k as BOLTZMANN
 from scipy.optimize import least_squares
 
 from benches import wrdata
 from orchardcells import sizing
 from orchardcells.dsp import noise
 from orchardcells.model import point
+from orchardcells.model.terms import switch_noise
 from orchardcells.schematic import network
 
 # BANDS
@@ -27,6 +29,15 @@ LOOP_PRODUCT_HZ = 1e6
 
 DENSITY_FILE = "density.txt"
 TRANSFER_FILE = "transfer.txt"
+SWITCH_FILE = "switches.txt"
+# Each switch network's density across Cs, and the replicas in series along its path
+NETWORKS = {
+    "phase1_p": ("sum", "sum"),
+    "phase1_n": ("sum", "sum"),
+    "phase2_p": ("select_p", "dac_p", "sum"),
+    "phase2_n": ("select_n", "dac_n", "sum"),
+}
+REPLICAS = ("select_p", "dac_p", "select_n", "dac_n", "sum")
 
 
 class NoiseDataError(RuntimeError):
@@ -149,6 +160,53 @@ def loop_product(frequency, transfer, at: float = LOOP_PRODUCT_HZ) -> float:
     return float(np.exp(np.interp(math.log(at), np.log(frequency), np.log(np.abs(loop) * np.asarray(frequency)))))
 
 
+# SWITCHES
+def replica_ohms(folder: Path) -> dict[str, float]:
+    """On-resistance of each replica, from the deck's one row of (index, value) pairs."""
+    row = wrdata.read_columns(folder / SWITCH_FILE, 2 * len(REPLICAS), NoiseDataError)
+    if len(row) != 1:
+        raise NoiseDataError(f"{SWITCH_FILE} holds {len(row)} rows, not one")
+    ohms = dict(zip(REPLICAS, row[0, 1::2]))
+    if not all(math.isfinite(value) and value > 0 for value in ohms.values()):
+        raise NoiseDataError(f"a replica reads no positive resistance: {ohms}")
+    return ohms
+
+
+def network_cs(corner: str) -> float:
+    """Cs in F by hand: the network's cap_cmim units from the kit's area and edge terms, the area term at the corner."""
+    integrator = sizing.load("modulator")["integrator"]
+    side = network.square_side(integrator["unit_cap_ff"])
+    unit_ff = network.AREA_FF_PER_UM2 * point.corner_factors(corner).cap * side ** 2 + network.EDGE_FF_PER_UM * 4 * side
+    return integrator["cs_units"] * unit_ff * 1e-15
+
+
+def switch_figures(folder: Path, temperature: float, corner: str) -> dict:
+    """kT/Cs of each side's switch networks against the hand figure, and the switches' in-band term against the model's."""
+    ohms = replica_ohms(folder)
+    hand = BOLTZMANN * temperature / network_cs(corner)
+    values = {"switch_kt_c_uv": math.sqrt(hand) * 1e6}
+    variances, errors, resistance_errors = [], [], []
+    for name, path in NETWORKS.items():
+        data = read_columns(folder / f"{name}.txt", 2)
+        try:
+            variance = noise.sampled_variance_from_density(data[:, 0], data[:, 1] ** 2)
+        except ValueError as error:
+            raise NoiseDataError(f"{name}: {error}") from None
+        # Below the corner of Cs and the path, Cs sees the whole path's 4kTR
+        noise_ohms = data[0, 1] ** 2 / (4 * BOLTZMANN * temperature)
+        path_ohms = sum(ohms[replica] for replica in path)
+        values[f"switch_{name}_uv"] = math.sqrt(variance) * 1e6
+        values[f"switch_{name}_noise_ohm"] = noise_ohms
+        values[f"switch_{name}_path_ohm"] = path_ohms
+        variances.append(variance)
+        errors.append(abs(variance / hand - 1) * 100)
+        resistance_errors.append(abs(noise_ohms / path_ohms - 1) * 100)
+    values["switch_kt_c_error_pct"] = max(errors)
+    values["switch_resistance_error_pct"] = max(resistance_errors)
+    values["switch_in_band_rms_uv"] = math.sqrt(noise.in_band_power(sum(variances), point.OSR)) * 1e6
+    return values
+
+
 # MODEL SIDE
 def built_ota() -> tuple[float, float]:
     """The Miller capacitor in F and the pair's area per device in um2, from the OTA's sizing table."""
@@ -212,6 +270,11 @@ def figures(folder: Path, temperature: float, corner: str = "tt") -> dict:
         values[f"{prefix}flicker_density_1khz_nv"] = math.sqrt(terms.flicker_density_1khz) * 1e9
         values[f"{prefix}in_band_rms_uv"] = math.sqrt(terms.in_band) * 1e6
         values[f"{prefix}sampled_rms_uv"] = math.sqrt(terms.sampled) * 1e6
+    switches = switch_figures(folder, temperature, corner)
+    model_switch = switch_noise(point.OSR, point.CS * point.corner_factors(corner).cap, temperature)
+    switches["model_switch_in_band_rms_uv"] = math.sqrt(model_switch) * 1e6
+    errors["switch"] = error_db((switches["switch_in_band_rms_uv"] * 1e-6) ** 2, model_switch)
+    values |= switches
     values |= {f"{name}_error_db": value for name, value in errors.items()}
     values["model_error_db"] = max(abs(value) for value in errors.values())
     values["sizing_point_error_db"] = max(abs(value) for value in sizing_errors)

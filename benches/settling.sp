@@ -45,26 +45,26 @@ binn inn 0 v = v(vcm) - v(input_diff) / 2
 
 * INTEGRATOR, P HALF
 * Cs samples INP against VCM in phase 1 and takes REFP (D high) or REFN (D low) in phase 2
-xinput_p inp bottom_p ph1d ph1db vdd 0 network_tg
-xtop_p top_p vcm ph1 ph1b vdd 0 network_tg
-xselect_pp refp dac_p db vdd network_refp_switch
-xselect_pn refn dac_p db 0 network_refn_switch
-xdac_p dac_p bottom_p ph2d ph2db vdd 0 network_tg
+xinput_p inp bottom_p ph1d ph1db vdd 0 switch_tg
+xtop_p vcm top_p ph1 ph1b vdd 0 switch_tg
+xselect_pp refp dac_p db d vdd switch_refp
+xselect_pn refn dac_p db d 0 switch_refn
+xdac_p dac_p bottom_p ph2d ph2db vdd 0 switch_tg
 xcs_p top_p bottom_p network_cs
-xsum_p top_p sum_p ph2 ph2b vdd 0 network_tg
+xsum_p top_p sum_p ph2 ph2b vdd 0 switch_tg
 xwiring_p sum_p 0 network_wiring
 xci_p sum_p outp network_ci
 xload_p outp 0 network_load
 
 * INTEGRATOR, N HALF
 * D high gives this half REFN
-xinput_n inn bottom_n ph1d ph1db vdd 0 network_tg
-xtop_n top_n vcm ph1 ph1b vdd 0 network_tg
-xselect_np refp dac_n d vdd network_refp_switch
-xselect_nn refn dac_n d 0 network_refn_switch
-xdac_n dac_n bottom_n ph2d ph2db vdd 0 network_tg
+xinput_n inn bottom_n ph1d ph1db vdd 0 switch_tg
+xtop_n vcm top_n ph1 ph1b vdd 0 switch_tg
+xselect_np refp dac_n d db vdd switch_refp
+xselect_nn refn dac_n d db 0 switch_refn
+xdac_n dac_n bottom_n ph2d ph2db vdd 0 switch_tg
 xcs_n top_n bottom_n network_cs
-xsum_n top_n sum_n ph2 ph2b vdd 0 network_tg
+xsum_n top_n sum_n ph2 ph2b vdd 0 switch_tg
 xwiring_n sum_n 0 network_wiring
 xci_n sum_n outn network_ci
 xload_n outn 0 network_load

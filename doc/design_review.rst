@@ -36,7 +36,7 @@ Findings of the design review
      - major
      - trnoise sized from a low-frequency .noise density counts the switch noise as 4kT Ron instead of the aliased kT/C, which is about 240 times too low at Ron = 1 kOhm.
      - Inject the switch noise as the sampled kT/Cs variance with one sample per clock, and the OTA noise as its sampled variance from .noise over its whole bandwidth, with a 1/f part.
-     - The injected variances and the OTA's sampled variance from a density are built in orchardcells/dsp/noise.py and held against hand numbers in tests/test_dsp_noise.py. kT/Cs on each side in each phase gives 4kT/(Cs OSR), half the reference paper's 8kT/(Cs OSR), and doc/model.md records the reading. The noise bench (benches/noise.sp) is built for the OTA. It reads the OTA's sampled variance across Cs over 1 Hz to 10 GHz from .noise and splits off the 1/f part, and the noise_model row holds it and the white, flicker and in-band figures against the model within 1.76 dB (1.41 dB after extraction at tt, doc/ota.md, section Noise). The switches' kT/C terms join with the switch cells, pending as ``unbuilt:bench:noise_switches``. The in-band floor of the sndr run is not built yet, pending as ``unbuilt:bench:sndr``.
+     - The injected variances and the OTA's sampled variance from a density are built in orchardcells/dsp/noise.py and held against hand numbers in tests/test_dsp_noise.py. kT/Cs on each side in each phase gives 4kT/(Cs OSR), half the reference paper's 8kT/(Cs OSR), and doc/model.md records the reading. The noise bench (benches/noise.sp) is built for the OTA. It reads the OTA's sampled variance across Cs over 1 Hz to 10 GHz from .noise and splits off the 1/f part, and the noise_model row holds it and the white, flicker and in-band figures against the model within 1.76 dB (1.50 dB after extraction at tt in this release, doc/ota.md, section Noise). The switches' kT/C is read on copies of each side's Cs with the extracted switch cells in both phases, within 0.64 percent of kT/Cs by hand at every corner, and the switch term joins the noise_model row's worst ratio (doc/ota.md, section Switch noise). The in-band floor of the sndr run is not built yet, pending as ``unbuilt:bench:sndr``.
    * - R5
      - major
      - The corner PSRR row could not fail. A symmetric netlist without mismatch has no differential supply response, so the figure was a clamp or extraction residue. A supply stimulus that misses the cell also read 200 dB.
@@ -147,7 +147,7 @@ The review of the OTA step gives its findings R14 to R18 in the same form. In Ta
      - major
      - .noise in the phase-2 network referred to the DAC source reads the OTA noise through Cs/Ci, and a sampled variance integrated at the output carries 1/beta squared, so the noise_model row either fails or invites the withdrawn noise gain back.
      - Refer .noise to a 0 V source in series with the OTA input and integrate the summing-node noise for the sampled variance. The model keeps the gain of 1 in band.
-     - Noise bench, built. Its .noise refers to a 0 V source between the P summing node and the OTA's INN pin, and it integrates the sampled variance across Cs, which equals the summing node's below the corner of the switches and Cs and rolls off, where the summing node itself had not by 10 GHz. The noise_model row reads 1.54 dB after extraction at tt. A switched transient of the integrator with a 1 mV sine in series with an OTA input (benches/noise_gain.sp) reads a gain of 1.0000 to the input with ideal switches and 1.013 to 1.021 with the transistor switches, against 5.17 for (Ci + Cs + Cp)/Cs, so the circuit follows the model's gain of 1 (doc/ota.md, section Noise gain to the input).
+     - Noise bench, built. Its .noise refers to a 0 V source between the P summing node and the OTA's INN pin, and it integrates the sampled variance across Cs, which equals the summing node's below the corner of the switches and Cs and rolls off, where the summing node itself had not by 10 GHz. The noise_model row reads 1.50 dB after extraction at tt. A switched transient of the integrator with a 1 mV sine in series with an OTA input (benches/noise_gain.sp) reads a gain of 1.0000 to the input with ideal switches and 1.013 to 1.021 with the transistor switches, against 5.17 for (Ci + Cs + Cp)/Cs, so the circuit follows the model's gain of 1 (doc/ota.md, section Noise gain to the input).
    * - R17
      - minor
      - The configuration's rshunt of 1e13 against 1 TOhm across Ci would set the summing node at 1.50 V, and a 0.3 pF summing-node parasitic counts the pair's gate and the CMFB load twice.

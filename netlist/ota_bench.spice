@@ -1,42 +1,4 @@
-* ota_bench: written by orchardcells.schematic.network from orchardcells/sizing/switches.toml and orchardcells/sizing/modulator.toml, do not edit
-
-.SUBCKT network_tg
-+ A B NGATE PGATE VDD VSS 
-
-xmn
-+ A NGATE B VSS 
-+ sg13_hv_nmos
-+ w='2u' l='0.45u' ng='1' m='1' 
-
-xmp
-+ A PGATE B VDD 
-+ sg13_hv_pmos
-+ w='4u' l='0.45u' ng='1' m='1' 
-
-.ENDS
-
-
-.SUBCKT network_refp_switch
-+ A B GATE VDD 
-
-xm
-+ A GATE B VDD 
-+ sg13_hv_pmos
-+ w='4u' l='0.45u' ng='1' m='1' 
-
-.ENDS
-
-
-.SUBCKT network_refn_switch
-+ A B GATE VSS 
-
-xm
-+ A GATE B VSS 
-+ sg13_hv_nmos
-+ w='2u' l='0.45u' ng='1' m='1' 
-
-.ENDS
-
+* ota_bench: written by orchardcells.schematic.network from orchardcells/sizing/modulator.toml, do not edit
 
 .SUBCKT network_cs
 + PLUS MINUS 

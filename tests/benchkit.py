@@ -184,9 +184,13 @@ def ota_models() -> list:
             f".lib {models}/cornerRES.lib res_typ", f".temp {TEMP}", f".param vdd={VDD}"]
 
 
+# The switch cells of the integration network, which sign-off supplies as cells
+SWITCH_CELLS = [ROOT / "netlist" / f"{name}.spice" for name in ("switch_tg", "switch_refp", "switch_refn")]
+
+
 def ota_header(params: dict, stand_in: Path) -> str:
     lines = ota_models() + [f".param {name}={value:.9g}" for name, value in params.items()]
-    lines.append(f".include {stand_in}")
+    lines += [f".include {cell}" for cell in [stand_in] + SWITCH_CELLS]
     return "\n".join(lines) + "\n"
 
 
@@ -214,7 +218,7 @@ def run_ota(text: str, params: dict, folder: Path, stand_in: Path = OTA_STAND_IN
 
 
 # SCHEMATIC OTA
-SCHEMATIC_CELLS = [ROOT / "netlist" / "bias.spice", ROOT / "netlist" / "ota.spice"]
+SCHEMATIC_CELLS = [ROOT / "netlist" / "bias.spice", ROOT / "netlist" / "ota.spice"] + SWITCH_CELLS
 SIGNOFF_CONFIGURATION = ROOT / "signoff" / "first_integrator.toml"
 
 

@@ -16,8 +16,11 @@ CELSIUS = 27.0
 KELVIN = CELSIUS + 273.15
 LIMIT_DB = 1.76
 CLOSED_LOOP_HZ = 20e6
-# 40 points a decade from 1 Hz to 10 GHz, as the deck sweeps
+# 40 points a decade from 1 Hz to 10 GHz, and to 100 GHz for the switches, as the deck sweeps
 FREQUENCY = np.logspace(0, 10, 401)
+SWITCH_FREQUENCY = np.logspace(0, 11, 441)
+# The schematic replicas at tt
+REPLICA_OHMS = {"select_p": 2100.0, "dac_p": 2095.0, "select_n": 970.0, "dac_n": 970.0, "sum": 1360.0}
 
 
 # SYNTHETIC RUNS
@@ -35,6 +38,23 @@ def write_run(folder, white, flicker_1khz, slope=1.0, summing=None, sampled=None
     (folder / "density.txt").write_text("".join(f" {a:.8e}  {b:.8e}  {c:.8e}  {d:.8e} \n" for a, b, c, d in rows))
     rows = zip(frequency, summing.real, summing.imag, frequency, sampled.real, sampled.imag)
     (folder / "transfer.txt").write_text("".join(" " + "  ".join(f"{x:.8e}" for x in row) + " \n" for row in rows))
+    return write_switches(folder)
+
+
+def write_switches(folder, scale=None, ohms=None, kelvin=KELVIN, corner="tt", frequency=SWITCH_FREQUENCY):
+    """The deck's replica row and, for each switch network, the one-pole density 4kTR / (1 + (2 pi f R Cs)^2) of its path.
+
+    scale multiplies a network's density, and so its variance, from kT/Cs."""
+    ohms = REPLICA_OHMS if ohms is None else ohms
+    scale = scale or {}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "switches.txt").write_text(" " + "  ".join(f"{0:.10e}  {ohms[name]:.10e}" for name in figures.REPLICAS) + " \n")
+    cs = figures.network_cs(corner)
+    for name, path in figures.NETWORKS.items():
+        resistance = sum(ohms[replica] for replica in path)
+        density = scale.get(name, 1.0) * 4 * BOLTZMANN * kelvin * resistance / (1 + (2 * np.pi * frequency * resistance * cs) ** 2)
+        rows = zip(frequency, np.sqrt(density))
+        (folder / f"{name}.txt").write_text("".join(f" {a:.8e}  {b:.8e} \n" for a, b in rows))
     return folder
 
 
@@ -131,6 +151,101 @@ def test_model_error_is_the_worst_term_in_either_sign(tmp_path, white_db, flicke
     values = figures.figures(folder, KELVIN)
     assert values["model_error_db"] == pytest.approx(abs(values[f"{worst}_error_db"]), rel=1e-12)
     assert values["model_error_db"] == pytest.approx(1.5, abs=0.02)
+
+
+# SWITCHES
+def test_switch_figures_by_hand(tmp_path):
+    values = figures.figures(write_run(tmp_path, 4.6e-16, 3.0e-14), KELVIN)
+    cs = 4 * (1.5 * 12.86 ** 2 + 0.04 * 4 * 12.86) * 1e-15
+    assert cs == pytest.approx(1.0005e-12, rel=1e-4)
+    assert values["switch_kt_c_uv"] == pytest.approx(math.sqrt(BOLTZMANN * KELVIN / cs) * 1e6, rel=1e-9)
+    assert values["switch_kt_c_uv"] == pytest.approx(64.36, abs=0.01)
+    # Each path's integral stops at 100 GHz, past a corner of 30 to 80 MHz, so it misses about 2e-4 of kT/Cs
+    for name in figures.NETWORKS:
+        assert values[f"switch_{name}_uv"] == pytest.approx(values["switch_kt_c_uv"], rel=1e-3)
+    assert values["switch_kt_c_error_pct"] < 0.2
+    assert values["switch_phase2_p_path_ohm"] == pytest.approx(2100 + 2095 + 1360, rel=1e-9)
+    assert values["switch_phase1_n_noise_ohm"] == pytest.approx(2 * 1360, rel=1e-6)
+    assert values["switch_resistance_error_pct"] < 1e-4
+    # Four uncorrelated kT/Cs a clock, 1/OSR of them in the band
+    assert values["switch_in_band_rms_uv"] ** 2 * 1e-12 == pytest.approx(4 * BOLTZMANN * KELVIN / cs / 128, rel=2e-3)
+    assert values["model_switch_in_band_rms_uv"] ** 2 * 1e-12 == pytest.approx(4 * BOLTZMANN * KELVIN / 1e-12 / 128, rel=1e-9)
+    assert values["switch_error_db"] == pytest.approx(10 * math.log10(1e-12 / cs), abs=0.01)
+
+
+def test_switch_figures_at_slow_by_hand(tmp_path):
+    kelvin = 233.15
+    folder = write_switches(write_run(tmp_path, 4.6e-16, 3.0e-14), kelvin=kelvin, corner="slow")
+    done = post(folder, -40.0, "slow")
+    assert done.returncode == 0, done.stderr
+    values = printed(done)
+    # The area term of cap_cmim rises by 1.1 at wcs, its edge term stays
+    cs = 4 * (1.1 * 1.5 * 12.86 ** 2 + 0.04 * 4 * 12.86) * 1e-15
+    assert values["switch_kt_c_uv"] == pytest.approx(math.sqrt(BOLTZMANN * kelvin / cs) * 1e6, rel=1e-6)
+    assert values["switch_kt_c_error_pct"] < 0.2
+
+
+@pytest.mark.parametrize("excess, over", [(1.095, False), (1.105, True)])
+def test_switch_kt_c_error_beside_ten_percent(tmp_path, excess, over):
+    folder = write_switches(write_run(tmp_path, 4.6e-16, 3.0e-14), scale={"phase2_n": excess})
+    values = figures.figures(folder, KELVIN)
+    assert values["switch_kt_c_error_pct"] == pytest.approx((excess - 1) * 100, abs=0.1)
+    assert (values["switch_kt_c_error_pct"] > 10) == over
+
+
+@pytest.mark.parametrize("scale, worst", [({"phase1_p": 1.06, "phase2_n": 0.97}, 6.0),
+                                          ({"phase1_p": 0.97, "phase2_n": 1.06}, 6.0),
+                                          ({"phase1_n": 0.92, "phase2_p": 1.03}, 8.0)])
+def test_switch_kt_c_error_is_the_worst_network_in_either_sign(tmp_path, scale, worst):
+    values = figures.figures(write_switches(write_run(tmp_path, 4.6e-16, 3.0e-14), scale=scale), KELVIN)
+    assert values["switch_kt_c_error_pct"] == pytest.approx(worst, abs=0.1)
+    assert values["switch_resistance_error_pct"] == pytest.approx(worst, abs=0.1)
+
+
+def test_switch_term_joins_the_model_error(tmp_path):
+    # Every switch network 1.6 times kT/Cs, 2.0 dB, past the OTA's terms of the model's own loop
+    model = model_for()
+    folder = write_run(tmp_path, model.white_density, model.flicker_density_1khz)
+    values = figures.figures(write_switches(folder, scale=dict.fromkeys(figures.NETWORKS, 1.6)), KELVIN)
+    assert values["switch_error_db"] == pytest.approx(10 * math.log10(1.6), abs=0.01)
+    assert values["model_error_db"] == pytest.approx(values["switch_error_db"], rel=1e-12)
+    assert values["model_error_db"] > LIMIT_DB
+
+
+@pytest.mark.parametrize("garble", ["missing", "two_rows", "word", "negative", "short"])
+def test_garbled_replica_row_fails(tmp_path, garble):
+    folder = write_run(tmp_path, 4.6e-16, 3.0e-14)
+    path = folder / "switches.txt"
+    row = path.read_text()
+    fields = row.split()
+    if garble == "missing":
+        path.unlink()
+    else:
+        path.write_text({
+            "two_rows": row + row,
+            "word": " ".join(fields[:3] + ["Warning"] + fields[4:]) + "\n",
+            "negative": " ".join(fields[:3] + ["-970"] + fields[4:]) + "\n",
+            "short": " ".join(fields[:-1]) + "\n",
+        }[garble])
+    done = post(folder)
+    assert done.returncode != 0 and not printed(done)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "flat"])
+def test_garbled_switch_density_fails(tmp_path, garble):
+    folder = write_run(tmp_path, 4.6e-16, 3.0e-14)
+    path = folder / "phase2_p.txt"
+    if garble == "missing":
+        path.unlink()
+    elif garble == "nan":
+        lines = path.read_text().splitlines(keepends=True)
+        lines[200] = f" {SWITCH_FREQUENCY[200]:.8e}  nan \n"
+        path.write_text("".join(lines))
+    else:
+        # A density that stays flat to the sweep's end has no integral
+        path.write_text("".join(f" {f:.8e}  1e-8 \n" for f in SWITCH_FREQUENCY))
+    done = post(folder)
+    assert done.returncode != 0 and not printed(done)
 
 
 # REFUSED RUNS
@@ -240,12 +355,37 @@ def test_a_noisy_reset_path_would_show(tmp_path):
 
 def test_a_switch_left_off_stops_the_run(tmp_path):
     text = benchkit.deck("noise")
-    off = text.replace("xreplica_sum vcm replica_sum vdd 0 vdd 0 network_tg", "xreplica_sum vcm replica_sum 0 vdd vdd 0 network_tg")
+    off = text.replace("xreplica_sum vcm replica_sum vdd 0 vdd 0 switch_tg", "xreplica_sum vcm replica_sum 0 vdd vdd 0 switch_tg")
     assert off != text
     run = benchkit.run_ota(off, {}, tmp_path)
     assert run.returncode != 0
     assert run.figure("sum_ohm") > 100e3
     assert not (tmp_path / "density.txt").exists()
+
+
+def test_stand_in_switch_networks_read_kt_over_cs(tmp_path):
+    run = benchkit.run_ota(benchkit.deck("noise"), {}, tmp_path)
+    assert run.returncode == 0 and not run.errors()
+    values = figures.switch_figures(tmp_path, KELVIN, "tt")
+    assert values["switch_kt_c_error_pct"] < 2
+    assert values["switch_resistance_error_pct"] < 3
+    assert run.figure("cs_pf") == pytest.approx(figures.network_cs("tt") * 1e12, rel=1e-3)
+
+
+@pytest.mark.parametrize("ohms", [500.0, 20e3])
+def test_switch_network_reads_kt_over_cs_whatever_r(tmp_path, ohms):
+    # Phase 1 of the P side through two resistors of R in place of its switch cells
+    text = benchkit.deck("noise")
+    for line in ("xphase1_input_p switch_input phase1_bottom_p vdd 0 vdd 0 switch_tg",
+                 "xphase1_top_p switch_vcm phase1_top_p vdd 0 vdd 0 switch_tg"):
+        assert line in text
+        name, first, second = line.split()[:3]
+        text = text.replace(line, f"r{name[1:]} {first} {second} {ohms:g}")
+    run = benchkit.run_ota(text, {}, tmp_path)
+    assert run.returncode == 0 and not run.errors()
+    values = figures.switch_figures(tmp_path, KELVIN, "tt")
+    assert values["switch_phase1_p_noise_ohm"] == pytest.approx(2 * ohms, rel=1e-3)
+    assert values["switch_phase1_p_uv"] ** 2 == pytest.approx(values["switch_kt_c_uv"] ** 2, rel=0.01)
 
 
 # SCHEMATIC RUN AGAINST THE HAND FIGURES
@@ -272,6 +412,12 @@ def test_schematic_sampled_variance_against_one_pole(schematic):
     white = schematic["white_density_nv"] ** 2 * 1e-18
     hand = white * math.pi / 2 * schematic["closed_loop_mhz"] * 1e6
     assert 10 * math.log10(schematic["sampled_rms_uv"] ** 2 * 1e-12 / hand) == pytest.approx(1.05, abs=0.5)
+
+
+def test_schematic_switch_noise_against_kt_over_cs(schematic):
+    # 64.4 uV at tt against 64.36 uV by hand
+    assert schematic["switch_kt_c_error_pct"] < 2
+    assert schematic["switch_error_db"] == pytest.approx(0.0, abs=0.1)
 
 
 def test_schematic_closed_loop_against_the_loop_product(schematic):

@@ -6,7 +6,7 @@ import pytest
 
 from orchardcells.layout import kit, vias
 from orchardcells.layout.block import label_ports
-from orchardcells.layout.capacitors import CapacitorArray, capacitor_array, grid_shape
+from orchardcells.layout.capacitors import CapacitorArray, capacitor_array, grid_shape, place_halves
 
 
 @pytest.fixture(autouse=True)
@@ -28,7 +28,11 @@ CASES = {
     "cap_array": (12.9, 12.9, {"cs_p": 4, "cs_n": 4, "ci_p": 16, "ci_n": 16}, {}),
     "centre": (5, 6, {"x": 5, "y_p": 2, "y_n": 2}, {}),
     "odd_columns": (5, 5, {"a_p": 1, "a_n": 1, "b_p": 2, "b_n": 2}, {"columns": 5, "dummy_ring": 2}),
+    "under_plates": (12.86, 12.86, {"cs_p": 4, "cs_n": 4, "ci_p": 16, "ci_n": 16}, {"wiring": "under_plates"}),
+    "under_plates_left_over": (5, 6, {"a_p": 2, "a_n": 2, "b_p": 4, "b_n": 4},
+                               {"wiring": "under_plates", "columns": 4, "dummy_ring": 2}),
 }
+UNDER = [case for case in CASES if CASES[case][3].get("wiring") == "under_plates"]
 CONNECTED = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
 
 
@@ -204,7 +208,9 @@ def plate_window(array: Built) -> db.Box:
     return flat(array.block.cell, "MIM").bbox().enlarged(kit.um(kit.rules()["Mim_c"]), kit.um(kit.rules()["Mim_c"]))
 
 
-@pytest.mark.parametrize("case, stem", [("ota", "miller"), ("ota", "shunt"), ("cap_array", "ci")])
+@pytest.mark.parametrize("case, stem", [("ota", "miller"), ("ota", "shunt"), ("cap_array", "ci"),
+                                        ("under_plates", "ci"), ("under_plates", "cs"),
+                                        ("under_plates_left_over", "a")])
 def test_halves_mirror_inside_the_ring(case, stem):
     array = built(case)
     window = db.Region(plate_window(array))
@@ -217,7 +223,8 @@ def test_halves_mirror_inside_the_ring(case, stem):
             assert (p_half.transformed(mirror) ^ n_half).is_empty(), (plate, layer)
 
 
-@pytest.mark.parametrize("case, stem", [("ota", "miller"), ("ota", "shunt"), ("cap_array", "cs")])
+@pytest.mark.parametrize("case, stem", [("ota", "miller"), ("ota", "shunt"), ("cap_array", "cs"),
+                                        ("under_plates", "ci"), ("under_plates_left_over", "b")])
 def test_collectors_and_buses_turn_into_each_other(case, stem):
     array = built(case)
     window = plate_window(array)
@@ -306,6 +313,12 @@ def test_units_at_the_kits_limits_build(layout, unit_w, unit_l):
         lambda layout: capacitor_array(layout, 8.16, 8.16, {"a": 2}, dummy_ring=0),
         lambda layout: capacitor_array(layout, 8.16, 8.16, {"a": 2}, columns=0),
         lambda layout: capacitor_array(layout, 8.16, 8.16, {"a_p": 2, "a_n": 2}, columns=1),
+        lambda layout: capacitor_array(layout, 8.16, 8.16, {"a_p": 2, "a_n": 2}, wiring="channel"),
+        lambda layout: capacitor_array(layout, 8.16, 8.16, {"a_p": 2, "a_n": 2}, wiring=None),
+        lambda layout: capacitor_array(layout, 8.16, 8.16, {"a": 4}, wiring="under_plates"),
+        lambda layout: capacitor_array(layout, 8.16, 8.16, {"a_p": 4, "a_n": 4, "b": 4}, wiring="under_plates"),
+        lambda layout: capacitor_array(layout, 8.16, 8.16, {"a_p": 3, "a_n": 3}, wiring="under_plates"),
+        lambda layout: capacitor_array(layout, 8.16, 8.16, {"a_p": 2, "a_n": 2}, columns=5, wiring="under_plates"),
     ],
 )
 def test_garbled_arguments_raise(layout, build):
@@ -333,3 +346,90 @@ def test_via_stacks_keep_topmetal1_at_its_minimum_width(layout):
         vias.via_stack(layout, "Metal5", "TopMetal1", 1.6, 1.64)
     with pytest.raises(ValueError):
         vias.via_stack(layout, "TopMetal1", "Metal5", 1.64, 1.64)
+
+
+# WIRING UNDER THE PLATES
+def rows_and_halves(array: Built) -> dict[tuple[int, bool], set[str]]:
+    centre = grid_centre(array)
+    found = {}
+    for group, units in owners(array).items():
+        if group == "DUMMY":
+            continue
+        for unit in units:
+            found.setdefault((unit.center().y, unit.center().x > centre.x), set()).add(group)
+    return found
+
+
+@pytest.mark.parametrize("case", UNDER)
+def test_each_half_row_holds_one_side_of_each_pair(case):
+    for groups in rows_and_halves(built(case)).values():
+        stems = [group[:-2] for group in groups]
+        assert len(stems) == len(set(stems)), groups
+
+
+def test_half_rows_alternate_sides():
+    cells = place_halves({"cs_p": 4, "cs_n": 4, "ci_p": 16, "ci_n": 16}, 4, 10)
+    assert [cells[row, 0] for row in range(4)] == ["ci_p", "ci_n", "ci_p", "ci_n"]
+    assert [cells[row, 9] for row in range(4)] == ["ci_n", "ci_p", "ci_n", "ci_p"]
+    assert sorted(col for (row, col), group in cells.items() if group == "cs_p") == [2, 2, 7, 7]
+
+
+def test_left_over_cells_are_dummies_beside_the_ring():
+    cells = place_halves({"a_p": 2, "a_n": 2, "b_p": 4, "b_n": 4}, 4, 4)
+    assert set(cells) == {(row, col) for row in range(4) for col in range(4)} - {(0, 0), (0, 3), (3, 0), (3, 3)}
+
+
+@pytest.mark.parametrize("case", UNDER)
+def test_vias_stay_off_the_mim(case):
+    array = built(case)
+    for cut in ("Via4", "TopVia1"):
+        assert (flat(array.block.cell, cut) & flat(array.block.cell, "MIM")).is_empty(), cut
+
+
+@pytest.mark.parametrize("case", UNDER)
+def test_bottom_plate_tracks_run_under_their_row(case):
+    """Inside the ring, a bottom-plate net's Metal4 lies under Metal5 but for the gaps between the plates."""
+    array = built(case)
+    window = db.Region(plate_window(array))
+    plates = flat(array.block.cell, "Metal5")
+    xs, _ = grid_of(array)
+    gap = xs[1] - xs[0] - array.units[0].width() - 2 * kit.um(kit.rules()["Mim_c"])
+    for group in array.groups:
+        tracks = net_shapes(array, f"B_{group}", "Metal4") & window
+        assert not tracks.is_empty()
+        assert all(piece.bbox().width() <= gap for piece in (tracks - plates).each()), group
+
+
+@pytest.mark.parametrize("case", UNDER)
+def test_rows_sit_at_the_topmetal1_and_metal5_spaces(case):
+    """The gap below each row is the least that the stub's TopMetal1 and the landing's Metal5 allow."""
+    cell = built(case).block.cell
+    rules = kit.rules()
+    topmetal, metal5 = flat(cell, "TopMetal1"), flat(cell, "Metal5")
+    space = kit.um(rules["TM1_b"])
+    assert topmetal.space_check(space).is_empty()
+    assert not topmetal.space_check(space + vias.GRID).is_empty()
+    assert metal5.space_check(kit.um(rules["Mn_e"])).is_empty()
+    assert not metal5.space_check(kit.um(rules["Mn_e"]) + vias.GRID).is_empty()
+
+
+def test_cap_array_stays_within_three_times_its_mim():
+    array = built("under_plates")
+    mim = flat(array.block.cell, "MIM")
+    active = sum(array.groups.values()) * array.units[0].area()
+    area = array.block.bbox().area()
+    assert area <= kit.um(1) ** 2 * 20000
+    assert area <= 3 * active
+    assert mim.count() == 72
+
+
+@pytest.mark.parametrize("unit_w, unit_l, fits", [(5, 1.2, True), (5, 1.19, False), (4.5, 5, True),
+                                                  (4.49, 5, False)])
+def test_tracks_and_collectors_at_their_limits(layout, unit_w, unit_l, fits):
+    """Two bottom-plate tracks need 1.2 um of MIM height, and eight collectors 4.5 um of dummy width."""
+    groups = {"a_p": 2, "a_n": 2, "b_p": 2, "b_n": 2}
+    if fits:
+        capacitor_array(layout, unit_w, unit_l, groups, wiring="under_plates")
+    else:
+        with pytest.raises(ValueError, match="fit"):
+            capacitor_array(layout, unit_w, unit_l, groups, wiring="under_plates")

@@ -6,7 +6,7 @@ import klayout.db as db
 from . import kit
 from .block import Block, Port, unique_name
 from .rows import finish, rule, spread
-from .vias import GRID, draw_via_stack
+from .vias import GRID, cut_array, draw_via_stack
 
 TRACK = 0.6
 TRACK_SPACE = 0.5
@@ -16,6 +16,13 @@ BUS = 0.6
 BUS_SPACE = 0.6
 MARGIN = 1.0
 AXIS_GAP = 0.6
+WIRINGS = ("channels", "under_plates")
+# Tracks and collectors under the plates at the least width that lands a Via3 or Via4
+NARROW_TRACK = 0.3
+NARROW_SPACE = 0.3
+BUS_MARGIN = 0.6
+# Stand the buses 1.5 um apart, since T_CI_P coupled 29 fF to B_CS_P with buses 0.3 um apart and 3.3 fF so
+BUS_SPACE_UNDER = 1.5
 
 
 @dataclass
@@ -59,6 +66,11 @@ def check_groups(groups: dict[str, int]) -> None:
     odd = [name for name in groups if partner(name, groups) == name and groups[name] % 2]
     if len(odd) > 1:
         raise ValueError(f"only one group without a partner can take the centre cell, not {odd}")
+
+
+def check_wiring(wiring) -> None:
+    if wiring not in WIRINGS:
+        raise ValueError(f"wiring is one of {list(WIRINGS)}, not {wiring!r}")
 
 
 def check_whole(name: str, value, least: int) -> None:
@@ -120,16 +132,17 @@ def fits(groups: dict[str, int], rows: int, columns: int) -> bool:
 
 
 def grid_shape(groups: dict[str, int], columns: int | None,
-               footprint: Callable[[int, int], tuple[int, int]]) -> tuple[int, int]:
+               footprint: Callable[[int, int], tuple[int, int]],
+               holds: Callable[[dict[str, int], int, int], bool] = fits) -> tuple[int, int]:
     """The grid that holds every group symmetrically in the least area, among footprints no more than twice as
     long as wide where there are any."""
     total = sum(groups.values())
     reach = 2 * total + 4
     if columns is None:
         shapes = [(rows, cols) for rows in range(1, reach) for cols in range(-(-total // rows), reach // rows + 1)
-                  if fits(groups, rows, cols)]
+                  if holds(groups, rows, cols)]
     else:
-        shapes = [(rows, columns) for rows in range(1, reach) if fits(groups, rows, columns)]
+        shapes = [(rows, columns) for rows in range(1, reach) if holds(groups, rows, columns)]
     if not shapes:
         raise ValueError(f"no grid of {columns} columns holds the groups {groups} symmetrically")
 
@@ -274,7 +287,8 @@ def unit_geometry(layout: db.Layout, w: int, l: int, slots: int) -> Unit:
 
 # ARRAY
 def capacitor_array(layout: db.Layout, unit_w: float, unit_l: float, groups: dict[str, int],
-                    columns: int | None = None, dummy_ring: int = 1, name: str | None = None) -> CapacitorArray:
+                    columns: int | None = None, dummy_ring: int = 1, name: str | None = None,
+                    wiring: str = "channels") -> CapacitorArray:
     """A common-centroid array of equal cap_cmim units of unit_w x unit_l um in a ring of dummy units.
 
     Each group's units sit point-symmetric about the grid centre, so that its centroid is the centre. A
@@ -314,12 +328,17 @@ def capacitor_array(layout: db.Layout, unit_w: float, unit_l: float, groups: dic
     plate edges of the rows above and below and the dummy straps over them in the ring, and collectors
     cross buses outside the ring. A group's own T and B tracks, collectors and buses lie next to each
     other, so the wiring adds a capacitance across each group that does not grow with its unit count,
-    and the ratio of two groups of unequal counts reads high for the smaller one."""
+    and the ratio of two groups of unequal counts reads high for the smaller one.
+
+    `wiring = "under_plates"` draws the denser array of under_plate_array instead."""
     w, l = check_unit(unit_w, unit_l)
     check_groups(groups)
     check_whole("dummy_ring", dummy_ring, 1)
     if columns is not None:
         check_whole("columns", columns, 1)
+    check_wiring(wiring)
+    if wiring == "under_plates":
+        return under_plate_array(layout, w, l, groups, columns, dummy_ring, name)
     nets = [f"{plate}_{group}" for group in groups for plate in ("T", "B")]
     lower = [net for net in nets if lower_half(net.split("_", 1)[1], groups)]
 
@@ -454,5 +473,300 @@ def capacitor_array(layout: db.Layout, unit_w: float, unit_l: float, groups: dic
 
     order = [f"T_{group}" for group in groups] + [f"B_{group}" for group in groups] + ["DUMMY"]
     ports["DUMMY"] = Port("Metal5", plates[total_rows - 1, 0])
+    block = finish(cell, ports)
+    return CapacitorArray(block.cell, {port: block.ports[port] for port in order}, order)
+
+
+
+# WIRING UNDER THE PLATES
+def check_halves(groups: dict[str, int]) -> None:
+    for name, count in groups.items():
+        if partner(name, groups) == name:
+            raise ValueError(f"wiring under the plates places pairs only, and {name} has no partner")
+        if count % 2:
+            raise ValueError(f"wiring under the plates needs even unit counts, not {count} for {name}")
+
+
+def halves_fit(groups: dict[str, int], rows: int, columns: int) -> bool:
+    need = sum(count // 2 for name, count in groups.items() if lower_half(name, groups))
+    return rows % 2 == 0 and columns % 2 == 0 and (rows // 2) * (columns // 2) >= need
+
+
+def place_halves(groups: dict[str, int], rows: int, columns: int) -> dict[tuple[int, int], str]:
+    """Group of each active cell, with every half row holding one side of each pair: the _p halves in the left
+    half of even rows and the right half of odd rows. A cell of the upper left quadrant, its turn about the
+    centre, and their mirrors about the vertical centre line hold two units of each side of one pair. Stems
+    spread over the quadrant from the centre out, and cells left over are dummies at its outer corner."""
+    order = spread({name: groups[name] // 2 for name in groups if lower_half(name, groups)})
+    quadrant = [(row, col) for row in reversed(range(rows // 2)) for col in reversed(range(columns // 2))]
+    cells = {}
+    for (row, col), name in zip(quadrant, order):
+        own = name if row % 2 == 0 else partner(name, groups)
+        cells[row, col] = cells[rows - 1 - row, columns - 1 - col] = own
+        cells[row, columns - 1 - col] = cells[rows - 1 - row, col] = partner(own, groups)
+    return cells
+
+
+@dataclass(frozen=True)
+class PlateUnit:
+    """One cap_cmim in the unit's own frame, MIM from (0, 0) to (w, l), top stub on the left, with the gap below
+    its plate that holds the top plate's landing and tracks."""
+    cell: db.Cell
+    plate: db.Box
+    top: db.Box
+    mim: db.Box
+    lane: tuple[int, int]
+    island: tuple[int, int]
+    top_via: tuple[int, int]
+    stub_end: int
+    top_tracks: list[int]
+    bottom_tracks: list[int]
+    track: int
+    pitch: int
+    pitch_x: int
+    pitch_y: int
+
+    def band(self, y: int) -> tuple[int, int]:
+        return y - self.track // 2, y + self.track // 2
+
+    def strips(self) -> list[tuple[int, int]]:
+        """The plate's Metal5 beside the MIM, where the bottom plate's Via4 stays clear of the MIM."""
+        return [(self.plate.left, self.mim.left), (self.mim.right, self.plate.right)]
+
+
+def even_spread(low: int, high: int, count: int) -> list[int]:
+    """count grid points from high down to low, evenly apart, or the middle for one."""
+    if count == 1:
+        return [(low + high) // 2 // GRID * GRID]
+    step = (high - low) // (count - 1) // GRID * GRID
+    return [high - index * step for index in range(count)]
+
+
+def plate_unit_geometry(layout: db.Layout, w: int, l: int, top_slots: int, bottom_slots: int) -> PlateUnit:
+    cell = kit.pcell(layout, "cmim", w=f"{w * kit.DBU:g}u", l=f"{l * kit.DBU:g}u")
+    plate = db.Region(cell.begin_shapes_rec(kit.layer(layout, "Metal5"))).bbox()
+    top = db.Region(cell.begin_shapes_rec(kit.layer(layout, "TopMetal1"))).bbox()
+    mim = db.Box(0, 0, w, l)
+    stub = up(rule("TM1_a"))
+    lane = (top.left, top.left + stub)
+    metal5_space = rule("Mn_e")
+    enclose = max(rule("Mn_c"), rule("Mn_c1"), rule("Vn_c"), rule("Vn_c1"))
+    track = max(kit.um(NARROW_TRACK), up(rule("Vn_a") + 2 * enclose))
+    pitch = track + kit.um(NARROW_SPACE)
+    cut, metal5_enclose, top_enclose = rule("TV1_a"), rule("TV1_c"), rule("TV1_d")
+
+    # gap between rows, the landing's stack below the plate and the TopMetal1 and MIM clearance to the row below
+    landing = metal5_space + metal5_enclose + cut + top_enclose
+    gap = up(max(
+        landing + rule("TM1_b") - (plate.top - top.top),
+        landing + rule("Mim_e") - (plate.top - l),
+        2 * metal5_space + track + (top_slots - 1) * pitch,
+        rule("Mn_f"),
+    ))
+    island = (plate.bottom - gap + metal5_space, plate.bottom - metal5_space)
+    top_via = (island[1] - metal5_enclose - cut, island[1] - metal5_enclose)
+    # Spread the tracks as far apart as the landing and the MIM allow, since side coupling falls with the space
+    top_tracks = even_spread(island[0] + track // 2, island[1] - track // 2, top_slots)
+    if bottom_slots * pitch > l:
+        raise ValueError(f"{bottom_slots} bottom-plate tracks do not fit under a {l * kit.DBU:g} um unit")
+    share = l // bottom_slots
+    bottom_tracks = even_spread(share // 2, l - share // 2, bottom_slots)
+
+    def hull(left, right):
+        return min(left, w - right), max(right, w - left)
+
+    metal5 = hull(plate.left, plate.right)
+    metal5_wide = min(plate.width(), plate.height()) > kit.um(kit.rules()["Mn_f_w"])
+    topmetal = hull(min(top.left, lane[0]), max(top.right, lane[1]))
+    pitch_x = up(max(
+        metal5[1] - metal5[0] + (rule("Mn_f") if metal5_wide else metal5_space),
+        topmetal[1] - topmetal[0] + rule("TM1_b"),
+        w + rule("Mim_b"),
+        topmetal[1] + rule("Mim_e"),
+    ))
+    pitch_y = up(plate.height() + gap)
+    return PlateUnit(cell, plate, top, mim, lane, island, top_via, top_via[0] - top_enclose, top_tracks,
+                     bottom_tracks, track, pitch, pitch_x, pitch_y)
+
+
+def under_plate_array(layout: db.Layout, w: int, l: int, groups: dict[str, int], columns: int | None,
+                      dummy_ring: int, name: str | None) -> CapacitorArray:
+    """A common-centroid array of pairs whose bottom-plate tracks run under the plates, and whose half rows
+    each hold one side of every pair, so that no channel carries both top plates of a pair.
+
+    place_halves puts the units. Every group's units are point-symmetric about the grid centre, which is
+    each group's centroid, and the _n half is the mirror image of the _p half about the vertical centre line.
+    Only pairs with even unit counts, on an even number of rows and columns, can be placed so.
+
+    Rows and columns stand at one pitch each, with the same gap below every row. Each unit lands its bottom
+    plate through Via4 in the plate's Metal5 beside the MIM, on both sides, onto a Metal4 track that runs under
+    its row's plates. Its top plate drops a TopMetal1 stub into the gap below, down to a Metal5 landing that
+    spans the gap, and from there a Via4 reaches the top plate's Metal4 track in the gap. Every stub and landing
+    is the same; only the Via4 moves with the track. The gap holds the TopVia1's stack and the TopMetal1 and
+    MIM clearances to the row below, and no more while a row has at most three top-plate nets. The tracks of
+    a row spread over the gap and under the MIM, the larger groups' top-plate tracks nearest their row.
+
+    The Metal3 collectors spread under the outer dummy columns, and the Metal4 buses lie below and above the
+    ring as in capacitor_array, with the same port table and mirror and turn symmetry. The top-plate buses
+    lie together in the middle, each beside its own group's bottom-plate bus, and all stand BUS_SPACE_UNDER
+    apart. The dummies join
+    their neighbours in the ring through a Metal5 and a TopMetal1 strap across each gap, with a TopVia1 in
+    it between the MIMs, which ties every dummy's plates to DUMMY.
+
+    Under a unit's bottom plate run the bottom-plate tracks of its row's other groups, which couple to that
+    plate's driven net only, since the Metal5 plate shields its top plate. The top-plate tracks run in the
+    gaps, beside the plate edges of the rows above and below and under the landings of the other nets."""
+    check_halves(groups)
+    nets = [f"{plate}_{group}" for group in groups for plate in ("T", "B")]
+    # Top-plate buses together in the middle, each beside its own bottom plate
+    stems = [group for group in groups if lower_half(group, groups)]
+    inner, outer = stems[: len(stems) // 2], stems[len(stems) // 2:]
+    lower = ([f"B_{group}" for group in reversed(inner)] + [f"T_{group}" for group in stems]
+             + [f"B_{group}" for group in reversed(outer)])
+    bus_pitch = kit.um(NARROW_TRACK + BUS_SPACE_UNDER)
+
+    def split(row_slots: list[str]) -> tuple[list[str], list[str]]:
+        top = sorted((net for net in row_slots if net.startswith("T_")), key=lambda net: -groups[net[2:]])
+        return top, [net for net in row_slots if net.startswith("B_")]
+
+    def shape_of(slots: list[list[str]]) -> PlateUnit:
+        counts = [split(row) for row in slots]
+        return plate_unit_geometry(layout, w, l, max(len(top) for top, _ in counts),
+                                   max(len(bottom) for _, bottom in counts))
+
+    def footprint(rows: int, cols: int) -> tuple[int, int]:
+        unit = shape_of(slot_table(groups, place_halves(groups, rows, cols), rows, cols))
+        width = (cols + 2 * dummy_ring) * unit.pitch_x
+        height = (rows + 2 * dummy_ring) * unit.pitch_y + 2 * (kit.um(BUS_MARGIN) + len(lower) * bus_pitch)
+        return width, height
+
+    rows, columns = grid_shape(groups, columns, footprint, halves_fit)
+    cells = place_halves(groups, rows, columns)
+    slots = slot_table(groups, cells, rows, columns)
+    unit = shape_of(slots)
+    total_rows, total_columns = rows + 2 * dummy_ring, columns + 2 * dummy_ring
+    cell = layout.create_cell(unique_name(layout, name or "capacitor_array"))
+
+    def mirror_net(net: str) -> str:
+        plate, group = net.split("_", 1)
+        return f"{plate}_{partner(group, groups)}"
+
+    def right_half(col: int) -> bool:
+        return 2 * col > total_columns - 1
+
+    def frame(row: int, col: int) -> db.Trans:
+        x = (2 * col - total_columns + 1) * unit.pitch_x // 2
+        y = (total_rows - 1 - 2 * row) * unit.pitch_y // 2
+        if right_half(col):
+            return db.Trans(db.Trans.M90, x + w // 2, y - l // 2)
+        return db.Trans(x - w // 2, y - l // 2)
+
+    def group_at(row: int, col: int) -> str | None:
+        return cells.get((row - dummy_ring, col - dummy_ring))
+
+    def draw(layer: str, box: db.Box) -> db.Box:
+        cell.shapes(kit.layer(layout, layer)).insert(box)
+        return box
+
+    # UNITS AND LANDINGS
+    inset = min(up(rule("TM1_a")), unit.top.height())
+    top_root = unit.top.bottom + inset
+    placed = {}
+    for row in range(total_rows):
+        for col in range(total_columns):
+            place = frame(row, col)
+            cell.insert(db.CellInstArray(unit.cell.cell_index(), place))
+            placed[row, col] = tuple(box.transformed(place) for box in (unit.plate, unit.top, unit.mim))
+            group = group_at(row, col)
+            if group is None:
+                continue
+            top_slots, bottom_slots = split(slots[row - dummy_ring])
+            own = partner(group, groups) if right_half(col) else group
+            top_track = unit.top_tracks[top_slots.index(f"T_{own}")]
+            bottom_track = unit.bottom_tracks[bottom_slots.index(f"B_{own}")]
+            draw("TopMetal1", lane_box(unit.lane, unit.stub_end, top_root).transformed(place))
+            draw("Metal5", lane_box(unit.lane, *unit.island).transformed(place))
+            cut_array(cell, "TopVia1", lane_box(unit.lane, *unit.top_via).transformed(place), rule("TV1_d"), 0)
+            draw_via_stack(cell, "Metal4", "Metal5", lane_box(unit.lane, *unit.band(top_track)).transformed(place))
+            for strip in unit.strips():
+                draw_via_stack(cell, "Metal4", "Metal5", lane_box(strip, *unit.band(bottom_track)).transformed(place))
+
+    # DUMMY TIES
+    strap = up(rule("TM1_a"))
+    clear = max(rule("TV1_d"), rule("Mim_d"))
+    for (row, col), (plate, top, mim) in placed.items():
+        if group_at(row, col) is not None:
+            continue
+        beside = [(row, col + 1), (row + 1, col), (row, col - 1), (row - 1, col)]
+        if not any(near in placed and group_at(*near) is None for near in beside):
+            raise ValueError(f"the dummy in row {row} and column {col} has no dummy beside it to tie to")
+        if (row, col + 1) in placed and group_at(row, col + 1) is None:
+            other_plate, other_top, other_mim = placed[row, col + 1]
+            y = mim.center().y
+            band = (y - strap // 2, y + strap // 2)
+            draw("Metal5", db.Box(plate.right - inset, band[0], other_plate.left + inset, band[1]))
+            draw("TopMetal1", db.Box(top.right - inset, band[0], other_top.left + inset, band[1]))
+            cut_array(cell, "TopVia1", db.Box(mim.right, band[0], other_mim.left, band[1]), clear, rule("TV1_d"))
+        if (row + 1, col) in placed and group_at(row + 1, col) is None:
+            other_plate, other_top, other_mim = placed[row + 1, col]
+            x = mim.center().x
+            band = (x - strap // 2, x + strap // 2)
+            draw("Metal5", db.Box(band[0], other_plate.top - inset, band[1], plate.bottom + inset))
+            draw("TopMetal1", db.Box(band[0], other_top.top - inset, band[1], top.bottom + inset))
+            cut_array(cell, "TopVia1", db.Box(band[0], other_mim.top, band[1], mim.bottom), rule("TV1_d"), clear)
+
+    # TRACKS AND COLLECTORS
+    core = cell.bbox()
+    left_nets = [net for net in nets if any(net in row for row in slots)]
+    half = unit.track // 2
+    outer = placed[0, 0][2]
+    spots = even_spread(outer.left + half, outer.right - half, len(left_nets))[::-1]
+    if len(left_nets) > 1 and spots[1] - spots[0] < unit.pitch:
+        raise ValueError(f"{len(left_nets)} collectors do not fit under a {w * kit.DBU:g} um dummy")
+
+    def collector_x(index: int, side: int) -> int:
+        return -side * spots[index]
+
+    def collectors(net: str) -> list[int]:
+        found = []
+        if net in left_nets:
+            found.append(collector_x(left_nets.index(net), -1))
+        if mirror_net(net) in left_nets:
+            found.append(collector_x(left_nets.index(mirror_net(net)), 1))
+        return found
+
+    def junction(x: int, band: tuple[int, int]) -> None:
+        draw_via_stack(cell, "Metal3", "Metal4", db.Box(x - half, band[0], x + half, band[1]))
+
+    axis = kit.um(AXIS_GAP) // 2
+    for row, row_slots in enumerate(slots):
+        base = frame(row + dummy_ring, 0).disp.y
+        top_slots, bottom_slots = split(row_slots)
+        tracks = list(zip(top_slots, unit.top_tracks)) + list(zip(bottom_slots, unit.bottom_tracks))
+        for net, y in tracks:
+            band = unit.band(base + y)
+            left = collector_x(left_nets.index(net), -1)
+            draw("Metal4", db.Box(left - half, band[0], -axis, band[1]))
+            draw("Metal4", db.Box(axis, band[0], -left + half, band[1]))
+            junction(left, band)
+            junction(-left, band)
+
+    # BUSES
+    reach = max(core.top, -core.bottom)
+    ports = {}
+    for index, net in enumerate(lower):
+        centre = reach + kit.um(BUS_MARGIN) + half + index * bus_pitch
+        for own, side in ((net, -1), (mirror_net(net), 1)):
+            band = (side * centre - half, side * centre + half)
+            xs = collectors(own)
+            ends = [x - half for x in xs] + [x + half for x in xs]
+            ports[own] = Port("Metal4", draw("Metal4", db.Box(min(ends), band[0], max(ends), band[1])))
+            span = (band[0], reach) if side == -1 else (-reach, band[1])
+            for x in xs:
+                draw("Metal3", db.Box(x - half, span[0], x + half, span[1]))
+                junction(x, band)
+
+    order = [f"T_{group}" for group in groups] + [f"B_{group}" for group in groups] + ["DUMMY"]
+    ports["DUMMY"] = Port("Metal5", placed[total_rows - 1, 0][0])
     block = finish(cell, ports)
     return CapacitorArray(block.cell, {port: block.ports[port] for port in order}, order)

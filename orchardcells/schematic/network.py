@@ -9,7 +9,7 @@ from ihp_hdl21 import primitives
 from ihp_hdl21.pdk_data import IhpCapParams
 
 from orchardcells import sizing
-from orchardcells.schematic.devices import add, nmos, pmos
+from orchardcells.schematic.devices import add
 
 # cap_cmim at cap_typ, the area and sidewall terms of the kit's cmim_core model
 AREA_FF_PER_UM2 = 1.5
@@ -21,8 +21,7 @@ GRID_UM = 0.01
 WIRING_FF = 170
 NEXT_STAGE_FF = 500
 
-HEADER = ("* ota_bench: written by orchardcells.schematic.network from orchardcells/sizing/switches.toml "
-          "and orchardcells/sizing/modulator.toml, do not edit")
+HEADER = "* ota_bench: written by orchardcells.schematic.network from orchardcells/sizing/modulator.toml, do not edit"
 
 
 def square_side(capacitance_ff: float) -> float:
@@ -40,34 +39,11 @@ def capacitor(name: str, side_um: float, units: int = 1) -> h.Module:
     return module
 
 
-def transmission_gate(table: dict) -> h.Module:
-    t = table["transmission_gate"]
-    module = h.Module(name="network_tg")
-    a, b = module.add(h.Port(name="A")), module.add(h.Port(name="B"))
-    ngate, pgate = module.add(h.Port(name="NGATE")), module.add(h.Port(name="PGATE"))
-    vdd, vss = module.add(h.Port(name="VDD")), module.add(h.Port(name="VSS"))
-    add(module, "mn", nmos(t["nmos_w"], t["nmos_l"], t["fingers"]), d=a, g=ngate, s=b, b=vss)
-    add(module, "mp", pmos(t["pmos_w"], t["pmos_l"], t["fingers"]), d=a, g=pgate, s=b, b=vdd)
-    return module
-
-
-def single_switch(name: str, device, rail: str) -> h.Module:
-    module = h.Module(name=name)
-    a, b = module.add(h.Port(name="A")), module.add(h.Port(name="B"))
-    gate, bulk = module.add(h.Port(name="GATE")), module.add(h.Port(name=rail))
-    add(module, "m", device, d=a, g=gate, s=b, b=bulk)
-    return module
-
-
-def build(switches: dict | None = None, modulator: dict | None = None) -> list[h.Module]:
-    switches = switches or sizing.load("switches")
+def build(modulator: dict | None = None) -> list[h.Module]:
+    """The network's capacitors; its switches are the switch cells, which the benches instantiate."""
     integrator = (modulator or sizing.load("modulator"))["integrator"]
     unit = square_side(integrator["unit_cap_ff"])
-    refp, refn = switches["refp"], switches["refn"]
     return [
-        transmission_gate(switches),
-        single_switch("network_refp_switch", pmos(refp["pmos_w"], refp["pmos_l"], refp["fingers"]), "VDD"),
-        single_switch("network_refn_switch", nmos(refn["nmos_w"], refn["nmos_l"], refn["fingers"]), "VSS"),
         capacitor("network_cs", unit, integrator["cs_units"]),
         capacitor("network_ci", unit, integrator["ci_units"]),
         capacitor("network_wiring", square_side(WIRING_FF)),

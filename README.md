@@ -1,6 +1,6 @@
 # orchardcells
 
-orchardcells holds the first switched-capacitor integrator of a 3.3 V second-order 1-bit delta-sigma sensor front end on IHP SG13G2 (fs 2.048 MHz, OSR 128, Cs 1 pF). We build it from a reusable library of layout primitives and sign it off over corners, mismatch and extraction. This release carries the layout primitives, the bias block (`bias`), a cascoded constant-gm reference with start-up and mirrored distribution, the OTA (`ota`), a two-stage Miller amplifier with continuous-time CMFB signed off after extraction with wire resistance for gain, loop margins, PSRR over mismatch, supply current and noise against the model, a settling bench that clocks it in the switched integration network, where the OTA redesigned for slew settles the full-scale step in 124.7 ns at slow against the 200 ns row, our own guard-ring check, and the modulator model with the decimator and FFT path that every SNDR figure goes through. doc/model.md records the model's choice of a1, Vref and the OTA targets, doc/bias.md and doc/ota.md the two cells, doc/rules.md the guard-ring check. The other cells of `first_integrator` are listed in signoff/pending until they are built.
+orchardcells holds the first switched-capacitor integrator of a 3.3 V second-order 1-bit delta-sigma sensor front end on IHP SG13G2 (fs 2.048 MHz, OSR 128, Cs 1 pF). We build it from a reusable library of layout primitives and sign it off over corners, mismatch and extraction. This release carries the layout primitives, the bias block (`bias`), a cascoded constant-gm reference with start-up and mirrored distribution, the OTA (`ota`), a two-stage Miller amplifier with continuous-time CMFB signed off after extraction with wire resistance for gain, loop margins, PSRR over mismatch, supply current and noise against the model, a settling bench that clocks it in the switched integration network, where the OTA redesigned for slew settles the full-scale step in 125.5 ns at slow against the 200 ns row, the switch cells (`switch_tg`, `switch_refp`, `switch_refn`) with half-width dummies, through which the loopgain, noise and settling benches now run and whose kT/C the noise bench reads, the common-centroid cap array (`cap_array`) of both halves' Cs and Ci in 18,831 um2, our own guard-ring check, and the modulator model with the decimator and FFT path that every SNDR figure goes through. doc/model.md records the model's choice of a1, Vref and the OTA targets, doc/bias.md, doc/ota.md, doc/switches.md and doc/cap_array.md the cells, doc/rules.md the guard-ring check. The other cells of `first_integrator` are listed in signoff/pending until they are built.
 
 ## Set-up
 
@@ -9,6 +9,7 @@ orchardcells holds the first switched-capacitor integrator of a 3.3 V second-ord
 | `make` | builds every view from source into build/ (netlists from the Hdl21 generators, GDS from the klayout.db generators, the model report and its sizing table) |
 | `make test` | runs the unit tests, the build, `make check-rings` and `signoff run signoff/first_integrator.toml` whole, then prints signoff/pending |
 | `make check-rings` | builds the GDS and runs our guard-ring check (orchardcells/rules) on every block |
+| `make wiring` | extracts cap_array and prints the parasitic capacitance of each of its nets and the difference of each P and N pair |
 | `make mc` | runs the psrr bench with 300 mismatch samples at each corner outside CI and writes the worst, mean and spread to build/mc.md |
 
 `make test` is the test command. `make venv` makes the project venv (.venv) from requirements.txt, and `make netlists` rewrites the committed netlists in netlist/ after a change of a generator or of a sizing table. `make model-doc` rewrites doc/model.md and orchardcells/sizing/modulator.toml after a change of the model, and signoff holds both equal to the ones `make model` builds. The Makefile sets PDK=ihp-sg13g2, and PDK_ROOT must point at the kit folder.
@@ -34,10 +35,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | orchardcells/dsp | decimator, FFT and SNDR, behavioural loops, sampled noise variances |
 | orchardcells/sizing | the sizing tables that the schematic and the layout generators both read |
 | orchardcells/schematic | Hdl21 generators that write netlist/ |
-| orchardcells/layout | the kit loader, rules, via stacks, routing and the channel router, guard rings and device-group primitives (mirrors, common-centroid pair, resistor, cap_cmim array) |
+| orchardcells/layout | the kit loader, rules, via stacks, routing and the channel router, guard rings and device-group primitives (mirrors, common-centroid pair, resistor, cap_cmim array, switch with dummies) |
 | orchardcells/blocks | block layouts built from the primitives |
 | orchardcells/rules | the guard-ring check |
-| orchardcells/views | writers over sign-off's results, so far the spread of mismatch samples |
+| orchardcells/views | writers over sign-off's results, the spread of mismatch samples and the cap array's wiring capacitance |
 | benches | ngspice decks run by signoff, the post scripts of the noise and settling benches, and the settling bench's clock schedule |
 | signoff | the configuration, the locked limits copy and the list of open items |
 | tests, tests/cases, tests/fixtures, tests/faults | unit tests, our own test inputs, inputs taken from elsewhere, deliberate test bugs |

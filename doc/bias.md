@@ -31,22 +31,26 @@ The NMOS groups and the resistor sit in a bottom row, the PMOS groups in a top r
 
 ## Results
 
-Figures from `signoff run signoff/first_integrator.toml` of this release, on the extracted netlist with parasitic capacitance.
+The bias cell is extracted with wire resistance as well as capacitance (`parasitics = "rc"`), as the plan asks of every cell. Figures of `signoff sim signoff/first_integrator.toml startup` and `bias_op`, one corner at a time, on the rc extraction, beside the same runs on the capacitance-only extraction of the previous release.
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| core current (uA) | 4.76 | 3.42 | 6.57 |
-| ITAIL, ILOAD (uA) | 4.76 | 3.42 | 6.57 |
-| ICMFB (uA) | 2.38 | 1.71 | 3.29 |
-| IPLOAD (uA) | 2.39 | 1.71 | 3.31 |
-| worst output against its ratio (percent) | 0.16 | 0.14 | 0.59 |
-| supply current with the sourced outputs (uA) | 29.2 | 21.6 | 39.4 |
-| VCN, VCP (V) | 1.52, 1.83 | 1.42, 1.62 | 1.66, 2.01 |
-| supply headroom (V) | 1.93 | 1.61 | 1.98 |
-| ITAIL compliance above 1.0 V (V) | 2.01 | 1.78 | 2.24 |
-| IPLOAD compliance below VDD - 1.1 V (V) | 1.63 | 1.43 | 1.81 |
-| start after the 1 us ramp passes 90 percent (us) | 0.14 | 0.15 | 0.13 |
-| settled after the 100 us ramp began (us) | 37.4 | 42.0 | 35.6 |
+| figure | tt | slow | fast | c only, tt / slow / fast |
+|---|---|---|---|---|
+| core current (uA) | 4.76 | 3.41 | 6.56 | 4.76 / 3.42 / 6.57 |
+| ITAIL, ILOAD (uA) | 4.73 | 3.40 | 6.53 | 4.76 / 3.42 / 6.57 |
+| ICMFB (uA) | 2.37 | 1.70 | 3.26 | 2.38 / 1.71 / 3.29 |
+| IPLOAD (uA) | 2.37 | 1.70 | 3.28 | 2.39 / 1.71 / 3.31 |
+| worst output against its ratio (percent) | 0.46 | 0.41 | 0.52 | 0.16 / 0.14 / 0.59 |
+| supply current with the sourced outputs (uA) | 29.1 | 21.5 | 39.2 | 29.2 / 21.6 / 39.4 |
+| VCN, VCP (V) | 1.51, 1.83 | 1.42, 1.62 | 1.66, 2.02 | as rc within 4 mV |
+| supply headroom (V) | 1.94 | 1.62 | 2.01 | 1.93 / 1.61 / 1.98 |
+| ITAIL compliance above 1.0 V (V) | 2.01 | 1.78 | 2.24 | 2.01 / 1.78 / 2.24 |
+| IPLOAD compliance below VDD - 1.1 V (V) | 1.63 | 1.43 | 1.81 | 1.63 / 1.43 / 1.81 |
+| start after the 1 us ramp passes 90 percent (us) | 0.14 | 0.15 | 0.14 | 0.14 / 0.15 / 0.13 |
+| settled after the 100 us ramp began (us) | 37.4 | 42.0 | 35.5 | 37.4 / 42.0 / 35.6 |
+| held case, from the release (us) | 0.198 | 0.195 | 0.206 | 0.196 / 0.196 / 0.204 |
+
+- The wire resistance drops the sources of the mirror outputs against the core's, so the outputs read 0.4 to 0.6 percent below their ratio of the core current at every corner, against the row's 3 percent. The core current moves by 0.2 percent at most.
+- The rc netlist holds about 1,000 more resistors. Each of the six runs above took, from extraction to the printed figures, 79 to 85 s for startup and 7 to 8 s for bias_op, against 50 to 56 s and 3.6 to 3.9 s on the c extraction. The rc runs shared the machine with two other extraction jobs, so the factor of 1.5 to 2 is an upper figure. The startup bench keeps its 5 minutes.
 
 - Headroom is how far a voltage can move before the current it serves changes by 1 percent. The supply headroom covers the core, the cascode-bias branch and the ITAIL and IPLOAD stacks together. At the slow corner every current holds down to a supply of about 1.4 V, so the wide-swing stacks keep 1.6 V in hand at 3.0 V.
 - The core is within 2 percent of its running current before VDD reaches 90 percent on the 100 us ramp, so that ramp reads below 0.
@@ -61,7 +65,7 @@ We ran `signoff sim signoff/first_integrator.toml startup --corner C` on the ext
 
 | held case, from the release (us) | tt | slow | fast |
 |---|---|---|---|
-| extracted | 0.196 | 0.196 | 0.204 |
+| extracted with wire resistance | 0.198 | 0.195 | 0.206 |
 | schematic | 0.058 | 0.079 | 0.111 |
 | extracted, startup_disabled | dead | dead | dead |
 

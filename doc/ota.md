@@ -60,7 +60,7 @@ Least drain voltage over saturation voltage (vsat of the kit's PSP model, vds - 
 ## Benches
 
 - benches/openloop.sp holds the differential output with a 0.1 Hz servo from the outputs to the input pins, CMFB closed, and reads every gain as output over the differential voltage at the OTA's own pins (R18). It prints dc_gain_db at 1 Hz, gbw_mhz where that gain crosses 0 dB with the 0.5 pF next-stage load alone, and dc_gain_edge_db, the lower of the gains with the outputs held at (0.85, 2.45) V and (2.45, 0.85) V. The gains are printed only when the servo and the CMFB held their targets (1 mV and 20 mV).
-- benches/loopgain.sp closes the OTA with the integration-phase network of netlist/ota_bench.spice (orchardcells/schematic/network.py): REFP and REFN through the D-selected switch and a PH2D transmission gate, Cs, a PH2 transmission gate, 0.17 pF of wiring per summing node, Ci = 4 pF with 1 GOhm across it, and 0.5 pF of next-stage load, all in cap_cmim. Ci follows the model's a1 = 1/4, where the issue's text has 3 pF from the plan's a1 = 1/3. Tian's double injection breaks the differential loop at the outputs and the common-mode loop between CMFB_OUT and CMFB_IN, from 10 mHz to 10 GHz.
+- benches/loopgain.sp closes the OTA with the integration-phase network: REFP and REFN through the extracted switch cells (doc/switches.md), the D-selected DAC cell and a PH2D switch_tg, then Cs, a PH2 switch_tg, 0.17 pF of wiring per summing node, Ci = 4 pF with 1 GOhm across it, and 0.5 pF of next-stage load, all in cap_cmim from netlist/ota_bench.spice (orchardcells/schematic/network.py). Ci follows the model's a1 = 1/4, where the issue's text has 3 pF from the plan's a1 = 1/3. Tian's double injection breaks the differential loop at the outputs and the common-mode loop between CMFB_OUT and CMFB_IN, from 10 mHz to 10 GHz.
 - Each summing node of loopgain also has 1 MOhm to VCM, for the phase-1 reset. Without it Newton finds a second operating point with the pair off and both outputs at ground at every corner, and the summing nodes' common mode follows the outputs' at low frequency. The OTA's input-to-output common-mode gain with the CMFB open is 23 to 26 dB in the schematic and 28 to 39 dB after extraction at 10 Hz, so through a 1 GOhm path alone the CM return ratio turns its sign below a few Hz, a loop that the reset breaks every clock in the integrator. The path's 30 kHz corner sits more than two decades below both crossovers.
 - benches/psrr.sp holds the outputs at the centre as openloop does and runs three single-point AC analyses at 10 kHz, one each with the differential stimulus, an input common-mode stimulus and the supply. It reads the differential gain at the pins, takes the servo's share (that gain times the differential voltage the servo puts on the pins) off the other two responses, and prints psrr_db (differential gain over the supply's differential response), cmrr_db, supply_dm_db and supply_cm_db, the supply's gain to the output common mode. A run whose supply response, differential or common mode, or whose common-mode-to-differential response is exactly zero stops without a figure, since the stimulus missed the cell (R5).
 - benches/quiescent.sp holds the same centre and reads the current of each block from a VDD source of its own, printing bias_current_ua, ota_current_ua (CMFB included) and their sum supply_current_ua. It moves to `first_integrator` when that cell exists.
@@ -69,20 +69,20 @@ Least drain voltage over saturation voltage (vsat of the kit's PSP model, vds - 
 
 ## Results
 
-Figures from `signoff run signoff/first_integrator.toml` of this release (`make signoff`), on the netlist that Magic extracted inside signoff with parasitics = "rc": 2,281 wiring resistors and 1,536 fF of wiring capacitance, with the header "ota, extracted by Magic". The bias block beside it is extracted with capacitance only, as before. The schematic column comes from `signoff sim signoff/first_integrator.toml loopgain --schematic` and the same for openloop, at each corner.
+Figures from `signoff run signoff/first_integrator.toml` of this release (`make signoff`), on the netlist that Magic extracted inside signoff with parasitics = "rc": 2,281 wiring resistors and 1,536 fF of wiring capacitance, with the header "ota, extracted by Magic". The bias block beside it is now extracted with wire resistance too, and loopgain's network runs through the extracted switch cells (doc/switches.md, section In the benches, gives how far each figure moved). The schematic column comes from `signoff sim signoff/first_integrator.toml loopgain --schematic` and the same for openloop, at each corner.
 
 | figure | tt | slow | fast | schematic tt / slow / fast |
 |---|---|---|---|---|
-| dc_gain_db | 81.54 | 81.18 | 81.47 | 81.58 / 81.21 / 81.52 |
-| dc_gain_edge_db | 79.85 | 79.04 | 79.72 | 79.90 / 79.10 / 79.79 |
-| gbw_mhz of openloop, 0.5 pF load | 34.09 | 28.30 | 41.12 | 42.69 / 33.30 / 54.96 |
-| phase_margin_deg | 77.10 | 79.77 | 74.23 | 87.17 / 88.95 / 85.09 |
-| crossover_mhz | 17.29 | 14.32 | 20.96 | 20.10 / 16.31 / 24.94 |
-| gain_margin_db | 24.61 | 25.00 | 23.92 | 20.55 / 21.01 / 19.76 |
-| cm_phase_margin_deg | 55.41 | 58.07 | 52.62 | 60.84 / 63.80 / 57.39 |
-| cm_crossover_mhz | 3.98 | 3.39 | 4.70 | 4.73 / 3.99 / 5.62 |
+| dc_gain_db | 81.55 | 81.18 | 81.48 | 81.58 / 81.21 / 81.52 |
+| dc_gain_edge_db | 79.86 | 79.06 | 79.74 | 79.90 / 79.10 / 79.79 |
+| gbw_mhz of openloop, 0.5 pF load | 33.81 | 28.09 | 40.76 | 42.69 / 33.30 / 54.96 |
+| phase_margin_deg | 77.14 | 79.80 | 74.26 | 87.17 / 88.95 / 85.09 |
+| crossover_mhz | 17.18 | 14.24 | 20.82 | 20.10 / 16.31 / 24.94 |
+| gain_margin_db | 24.61 | 25.00 | 23.91 | 20.55 / 21.01 / 19.76 |
+| cm_phase_margin_deg | 55.34 | 58.00 | 52.54 | 60.84 / 63.80 / 57.39 |
+| cm_crossover_mhz | 3.96 | 3.38 | 4.68 | 4.73 / 3.99 / 5.62 |
 | tail_v, centre (V) | 0.760 | 0.706 | 0.810 | |
-| o1p_v, centre (V) | 2.153 | 1.851 | 2.433 | |
+| o1p_v, centre (V) | 2.154 | 1.853 | 2.435 | |
 | output common mode, centre (V) | 1.641 | 1.637 | 1.643 | |
 
 - dc_gain, phase_margin and cm_phase_margin of the specification are met at all three corners, and so are the own rows ota_dc_gain_edge (50 dB) and ota_gbw (the model's 11.19 MHz at slow, section Noise).
@@ -95,22 +95,22 @@ The row psrr takes 20 fixed-seed mismatch samples at each corner after extractio
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| psrr_db | 93.0 to 117.5 (104.7) | 87.1 to 124.7 (101.3) | 95.5 to 117.1 (107.4) |
-| cmrr_db | 92.0 to 131.5 (104.0) | 91.7 to 118.7 (104.1) | 91.8 to 131.4 (103.2) |
-| supply_dm_db | -49.3 to -24.8 | -58.0 to -21.1 | -47.1 to -25.4 |
-| supply_cm_db | -58.6 to -57.6 | -56.8 to -44.4 | -60.7 to -59.6 |
-| dm_gain_db at 10 kHz | 67.8 to 68.5 | 65.9 to 66.8 | 69.7 to 70.2 |
-| cm_miss_mv, output common mode from VCM | 0.8 to 26.7 | 0.4 to 30.9 | 3.2 to 23.4 |
-| supply_current_ua, no mismatch | 206.7 | 149.5 | 283.7 |
-| of which bias, ota (uA) | 29.2, 177.5 | 21.6, 127.8 | 39.4, 244.3 |
+| psrr_db | 93.0 to 117.4 (104.7) | 87.0 to 124.7 (101.3) | 95.5 to 117.1 (107.4) |
+| cmrr_db | 92.0 to 131.4 (104.0) | 91.7 to 118.6 (104.0) | 91.8 to 131.4 (103.1) |
+| supply_dm_db | -49.3 to -24.8 | -58.1 to -21.0 | -47.0 to -25.5 |
+| supply_cm_db | -58.6 to -57.5 | -56.7 to -44.3 | -60.6 to -59.5 |
+| dm_gain_db at 10 kHz | 67.7 to 68.5 | 65.9 to 66.7 | 69.7 to 70.2 |
+| cm_miss_mv, output common mode from VCM | 0.7 to 26.8 | 0.4 to 31.0 | 3.2 to 23.6 |
+| supply_current_ua, no mismatch | 205.4 | 148.7 | 281.7 |
+| of which bias, ota (uA) | 29.1, 176.4 | 21.5, 127.1 | 39.2, 242.5 |
 
-- psrr (55 dB) is met with 32.1 dB to spare at slow, and supply_current (400 uA) with 116 uA to spare at fast. The redesign for slew added 77, 55 and 105 uA at tt, slow and fast, all of it in the second stage.
-- Runs of the same bench without mismatch (`--samples 0`, extracted) read 133.5, 132.6 and 133.9 dB, the layout's own asymmetry. The samples bring it down by 8 to 46 dB, so the row reads mismatch, not residue.
-- The slow corner holds the low tail. Its supply_cm_db reaches -44.4 dB in one sample against about -56 dB in the others, as if a device there had left saturation. We did not look into that sample's operating point. The tail and its cascode keep the least headroom at slow (section Headroom).
+- psrr (55 dB) is met with 32.0 dB to spare at slow, and supply_current (400 uA) with 118 uA to spare at fast. The redesign for slew added 77, 55 and 105 uA at tt, slow and fast, all of it in the second stage.
+- Runs of the same bench without mismatch (`--samples 0`, extracted, in the previous release with the bias extracted with capacitance only) read 133.5, 132.6 and 133.9 dB, the layout's own asymmetry. The samples bring it down by 8 to 46 dB, so the row reads mismatch, not residue.
+- The slow corner holds the low tail. Its supply_cm_db reaches -44.3 dB in one sample against about -56 dB in the others, as if a device there had left saturation. We did not look into that sample's operating point. The tail and its cascode keep the least headroom at slow (section Headroom).
 - The CMFB amplifier's own offset moves the output common mode by up to 40 mV in a sample (cm_miss_mv of the 300-sample run below), so psrr and quiescent allow 0.1 V there, as loopgain does, where openloop allows 20 mV without mismatch.
 - KLU runs the psrr deck in 5.4 s against 10.3 s with the default solver on one sample at tt of the previous release's OTA, with psrr_db 105.063 against 105.064 dB, cmrr_db 129.837 against 129.835 dB and dm_gain_db equal to the printed digits, so the deck uses it.
 
-`make mc` runs the psrr bench with 300 samples at each corner outside CI (`signoff sim ... --samples 300`) and writes the worst, mean and spread of psrr_db with orchardcells/views/spread.py. Its run on this release's content took 8.8 minutes with six runs at a time on the 8-core machine.
+`make mc` runs the psrr bench with 300 samples at each corner outside CI (`signoff sim ... --samples 300`) and writes the worst, mean and spread of psrr_db with orchardcells/views/spread.py. Its run on the previous release, the same OTA with the bias extracted with capacitance only, took 8.8 minutes with six runs at a time on the 8-core machine.
 
 | corner | samples | worst psrr_db | worst sample | mean | sigma |
 |---|---|---|---|---|---|
@@ -143,7 +143,7 @@ Margins are in degrees, and the extracted column comes from the fault runs of `s
 
 benches/noise.sp runs .noise on the bias block and the OTA, instantiated as in loopgain, in the integration-phase network at D high. Every figure refers to a 0 V source in series with the OTA's INN pin, so the network's gain from the DAC or the input source never enters (R16). The network keeps its capacitors, but the bench counts the noise of the OTA and the bias alone.
 
-- Each switch is a resistor with noisy=0, set at the operating point to the on-resistance that a replica of the switch at its node's level reads with 1 mV across it. At tt the P half's DAC path reads 2.10 kOhm and 2.09 kOhm, the N half's 0.97 kOhm twice, and the summing-node gate 1.36 kOhm. The switches' kT/C joins with the switch cells of step 5.
+- Each switch is a resistor with noisy=0, set at the operating point to the on-resistance that a replica at its node's level reads with 1 mV across it. The replicas are the extracted switch cells (doc/switches.md), and their readings are in the section Switch noise. The switches' own noise is read apart from the OTA's, in that section.
 - The 1 GOhm across Ci and the 1 MOhm reset path carry noisy=0 too. In the tt schematic run their noise, switched on, moved no point of the density by more than 0.2 percent, since the OTA's gain holds the summing node. The switches as noisy resistors raised the density at 1 MHz from 22.1 to 25.2 nV/rtHz.
 - The deck's output is the differential voltage across the two Cs. When PH2 opens, Cs leaves the summing node with its own charge, so that voltage is what the integrator samples. Below the corner of the switches and Cs it equals the summing node's. The summing node itself had not rolled off at 10 GHz in a scratch run at tt after extraction, where the pair's induced gate noise holds its density. Its integral to 10 GHz read 2.85e-8 V2 with the last point's f S at 4.4 percent of it.
 
@@ -155,47 +155,87 @@ The post script benches/noise_figures.py reads the deck's densities and transfer
 - The model's terms come from `ota_noise_terms` in the model (orchardcells/model/point.py) for the built OTA, with Cc = 0.50 pF and 40 um2 per pair device from the sizing table, beta = 0.755 and the corner's temperature. GBW is the summing node's measured closed-loop bandwidth f_cl over beta, the figure that the model's noise bandwidth (pi/2) beta GBW stands for, and gm1 = 2 pi GBW Cc as in the model.
 - model_error_db is the worst of the four ratios in dB of power. sizing_point_error_db is the same against the model at its own sizing point (Cc = 0.8 pF, 13.54 MHz at tt, with the model's corner factors), a figure without a row.
 
-Figures of the noise bench in `signoff run signoff/first_integrator.toml` of this release, on the extracted cells, and of `signoff sim signoff/first_integrator.toml noise --corner tt,slow,fast --schematic`. Densities are in nV/rtHz, the in-band and sampled figures in uV rms, and the errors are measured over model.
+Figures of the noise bench in `signoff run signoff/first_integrator.toml` of this release, on the extracted cells, and of `signoff sim signoff/first_integrator.toml noise --corner tt,slow,fast --schematic` with the switch cells of this release. Densities are in nV/rtHz, the in-band and sampled figures in uV rms, and the errors are measured over model.
 
 | figure | tt | slow | fast | schematic tt / slow / fast |
 |---|---|---|---|---|
-| closed_loop_mhz | 19.96 | 16.01 | 25.01 | 20.06 / 15.94 / 25.46 |
-| loop_product_mhz, \|T\| f at 1 MHz | 20.11 | 16.14 | 25.20 | 21.63 / 17.25 / 27.30 |
-| gbw_mhz, closed_loop_mhz over beta | 26.45 | 21.21 | 33.13 | 26.57 / 21.13 / 33.74 |
-| gm1_us of the model's chain | 83.1 | 66.6 | 104.1 | 83.5 / 66.4 / 106.0 |
-| white_density_nv | 21.56 | 20.56 | 21.95 | 21.55 / 20.54 / 21.94 |
-| model_white_density_nv | 19.98 | 19.66 | 19.50 | 19.93 / 19.70 / 19.32 |
-| flicker_density_1khz_nv | 174.8 | 156.6 | 189.6 | 174.8 / 156.6 / 189.6 |
+| closed_loop_mhz | 19.83 | 15.92 | 24.82 | 20.06 / 15.94 / 25.46 |
+| loop_product_mhz, \|T\| f at 1 MHz | 20.03 | 16.08 | 25.08 | 21.63 / 17.25 / 27.30 |
+| gbw_mhz, closed_loop_mhz over beta | 26.27 | 21.09 | 32.89 | 26.57 / 21.13 / 33.74 |
+| gm1_us of the model's chain | 82.5 | 66.3 | 103.3 | 83.5 / 66.4 / 106.0 |
+| white_density_nv | 21.61 | 20.59 | 22.00 | 21.55 / 20.54 / 21.94 |
+| model_white_density_nv | 20.04 | 19.72 | 19.57 | 19.93 / 19.70 / 19.32 |
+| flicker_density_1khz_nv | 174.7 | 156.6 | 189.5 | 174.8 / 156.6 / 189.6 |
 | model_flicker_density_1khz_nv | 162.6 | 162.6 | 162.6 | 162.6 |
 | flicker_slope | 1.035 | 1.035 | 1.038 | 1.035 / 1.035 / 1.038 |
 | in_band_rms_uv | 9.28 | 8.34 | 10.04 | 9.28 / 8.34 / 10.04 |
 | model_in_band_rms_uv | 8.74 | 8.73 | 8.73 | 8.74 / 8.73 / 8.73 |
-| sampled_rms_uv | 133.6 | 114.7 | 149.3 | 138.6 / 118.6 / 152.7 |
+| sampled_rms_uv | 132.9 | 114.2 | 148.4 | 138.6 / 118.6 / 152.7 |
 | model_sampled_rms_uv | 111.9 | 98.6 | 122.2 | 111.9 / 98.6 / 122.2 |
-| white_density_error_db | 0.66 | 0.39 | 1.03 | 0.68 / 0.36 / 1.11 |
-| flicker_density_1khz_error_db | 0.63 | -0.33 | 1.33 | 0.63 / -0.33 / 1.33 |
-| in_band_error_db | 0.53 | -0.40 | 1.21 | 0.53 / -0.40 / 1.22 |
-| sampled_error_db | 1.54 | 1.32 | 1.74 | 1.86 / 1.60 / 1.94 |
-| model_error_db | 1.54 | 1.32 | 1.74 | 1.86 / 1.60 / 1.94 |
-| sizing_point_error_db | 3.58 | 3.77 | 3.32 | 3.90 / 4.06 / 3.52 |
+| white_density_error_db | 0.65 | 0.38 | 1.02 | 0.68 / 0.36 / 1.11 |
+| flicker_density_1khz_error_db | 0.62 | -0.33 | 1.33 | 0.63 / -0.33 / 1.33 |
+| in_band_error_db | 0.52 | -0.40 | 1.21 | 0.53 / -0.40 / 1.22 |
+| sampled_error_db | 1.50 | 1.28 | 1.69 | 1.86 / 1.60 / 1.94 |
+| switch_error_db | 0.02 | 0.02 | 0.02 | 0.03 / 0.03 / 0.02 |
+| model_error_db | 1.50 | 1.28 | 1.69 | 1.86 / 1.60 / 1.94 |
+| sizing_point_error_db | 3.54 | 3.73 | 3.27 | 3.90 / 4.06 / 3.52 |
 
-- The noise_model row (1.76 dB, tt only) is met after extraction with 0.22 dB to spare, against 0.35 dB in the previous release. The schematic misses it by 0.10 dB at tt and 0.18 dB at fast, as design information.
-- The own row ota_gbw reads gbw_mhz of this bench, the model's own GBW, and keeps 10.0 MHz over the model's 11.19 MHz at slow. openloop's gbw_mhz, the unity-gain frequency with the 0.5 pF load alone, lies above the Rz zero and reads 28.30 MHz at slow, so it is printed without a row.
+- The noise_model row (1.76 dB, tt only) is met after extraction with 0.26 dB to spare, against 0.22 dB in the previous release, whose schematic switch replicas read 2 to 4 percent lower. The schematic misses it by 0.10 dB at tt and 0.18 dB at fast, as design information.
+- The own row ota_gbw reads gbw_mhz of this bench, the model's own GBW, and keeps 9.9 MHz over the model's 11.19 MHz at slow. openloop's gbw_mhz, the unity-gain frequency with the 0.5 pF load alone, lies above the Rz zero and reads 28.30 MHz at slow, so it is printed without a row.
 - The schematic at slow needs gmin stepping for its operating point. With current sources on the switch replicas Newton fell back on a transient there, which left the outputs 0.2 V apart, and the deck stopped.
 
 ### Hand comparisons
 
 - In band. F ln(8000/500) at the 1 kHz density plus S_w x 7500 Hz gives 8.82e-11 V2 at tt after extraction against the integral's 8.62e-11 V2 (0.10 dB), and the same 0.10 to 0.11 dB at every corner and on the schematic. The fitted flicker falls a little faster than 1/f.
-- Sampled. S_w (pi/2) f_cl gives 1.458e-8 V2 at tt after extraction against 1.785e-8 V2 across Cs (0.88 dB), 0.71 to 0.93 dB over the corners and 0.83 to 1.24 dB on the schematic.
+- Sampled. S_w (pi/2) f_cl gives 1.454e-8 V2 at tt after extraction against 1.766e-8 V2 across Cs (0.84 dB), 0.67 to 0.90 dB over the corners and 0.83 to 1.24 dB on the schematic.
 
 ### Where the model misses
 
-The sampled term is the worst at every corner. At tt after extraction its 1.54 dB splits into 0.66 dB of white density and 0.88 dB of noise bandwidth. The analysis below was made on the previous release's OTA, whose first stage is the same, when the split read 0.64 and 0.77 dB. The doubled second stage adds its share of the noise bandwidth, which Rz's 5 segments brought back from 2.13 to 1.86 dB on the schematic (section Redesign for slew).
+The sampled term is the worst at every corner. At tt after extraction its 1.50 dB splits into 0.65 dB of white density and 0.84 dB of noise bandwidth. The analysis below was made on the previous release's OTA, whose first stage is the same, when the split read 0.64 and 0.77 dB. The doubled second stage adds its share of the noise bandwidth, which Rz's 5 segments brought back from 2.13 to 1.86 dB on the schematic (section Redesign for slew).
 
 - White density. In the tt schematic operating point the pair's gm is 91.1 uS per side and the loads' 46.8 uS (load ratio 0.51). At 1 MHz, without its flicker, the pair's thermal noise gives gamma = 0.76 against the model's 2/3, and the loads add 0.66 of the pair's noise where the model adds 0.5. The white density is thus 1.27 times 8kT/gm1 against the model's 1.0 (1.0 dB). The model's chain reads gm1 at 83.2 uS, 9 percent low, since f_cl / beta lies below gm1/(2 pi Cc), and that takes back 0.4 dB.
 - Noise bandwidth. A flat density through the transfer to Cs integrates 2.0 dB below (pi/2) f_cl. The switches' resistance with Cs cuts the band (29 MHz on the P half, 48 MHz on the N half), while the summing node's own transfer up to 1 GHz reads 0.6 dB above the single pole. The input density rises above 1 MHz, and this adds 2.8 dB. In the tt schematic Rz gives 20 percent of the summing node's density at 10 MHz and 45 percent at 100 MHz, with the second-stage sinks and drivers. The single pole misses both the switches' filtering and the noise of Rz and the second stage, which nearly cancel.
 - Flicker. The pair gives 72 percent of the 1 kHz density and the PMOS loads the rest, which the model leaves out. The pair alone reads 149.6 nV/rtHz at 1 kHz, 0.72 dB below the model's coefficient, which takes the kit notes' 57.5 nV/rtHz for 160 um2 at about 30 uA. Our pair devices carry 6.9 uA each. The two errors leave the term 0.61 dB high at tt. The PMOS flicker in the kit falls as 1/f^1.15, the NMOS as 1/f.
-- Sizing point. The built OTA has Cc = 0.5 pF where the model sized 0.8 pF, so its sampled variance is 0.8/0.5 times the model's point (2.0 dB) before any of the above. The OTA's sampled term in band is 1.785e-8/128 = 1.39e-10 V2 at tt after extraction, against the model report's 6.11e-11 V2 (96.7 dB alone). In the model's budget this term alone lowers the total SNR by about 0.3 dB.
+- Sizing point. The built OTA has Cc = 0.5 pF where the model sized 0.8 pF, so its sampled variance is 0.8/0.5 times the model's point (2.0 dB) before any of the above. The OTA's sampled term in band is 1.766e-8/128 = 1.38e-10 V2 at tt after extraction, against the model report's 6.11e-11 V2 (96.7 dB alone). In the model's budget this term alone lowers the total SNR by about 0.3 dB.
+
+### Switch noise
+
+The same deck reads the switches' kT/C on copies of each side's Cs with its extracted switch cells on, apart from the OTA, as the integrator holds them when a phase ends.
+
+- Phase 1. Cs runs through a switch_tg to an input at VCM and through another to VCM.
+- Phase 2. Cs runs through the D-selected DAC cell and a switch_tg to its side's reference, and through the summing-node switch_tg to a summing node held at VCM. The OTA's share of phase 2 is the sampled term above.
+- .noise reads the voltage across the capacitance inside the kit's cap_cmim, past its 55 mOhm series resistor. Across the terminals, that resistor's flat density added 5 percent to the integral up to 1 THz in a scratch run at tt on the schematic switches. The sweep runs from 1 Hz to 100 GHz.
+- The post script integrates each density over the sweep and compares it with kT/Cs by hand, with Cs from the kit's area and edge terms of cap_cmim (1.0005 pF at tt, the area term times 1.1 at slow and 0.9 at fast) at the corner's temperature. switch_kt_c_error_pct is the worst of the four departures, and the own row switch_kt_c holds it to 10 percent.
+- Below the corner of Cs and its path, Cs sees the path's whole 4kTR. The post script prints that R beside the sum of the replicas along the path, which tells whether the kit gives an on hv switch its thermal noise.
+- The in-band switch term is the four variances over OSR, the sides and phases uncorrelated. It joins the noise_model row's worst ratio against the model's 4kT/(Cs OSR), with the model's Cs of 1 pF times its corner factor.
+
+Figures of the noise bench in `signoff run signoff/first_integrator.toml` of this release, on the extracted cells.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| kT/Cs by hand (uV rms) | 64.36 | 54.10 | 74.07 |
+| phase 1, P and N (uV rms) | 64.58 | 54.26 | 74.33 |
+| phase 2, P (uV rms) | 64.45 | 54.17 | 74.22 |
+| phase 2, N (uV rms) | 64.56 | 54.26 | 74.30 |
+| switch_kt_c_error_pct, worst in power | 0.70 | 0.59 | 0.69 |
+| Cs of the network by AC (pF) | 1.0005 | 1.0995 | 0.9015 |
+| switch_in_band_rms_uv | 11.41 | 9.59 | 13.13 |
+| model_switch_in_band_rms_uv | 11.38 | 9.56 | 13.10 |
+| switch_error_db | 0.02 | 0.02 | 0.02 |
+
+On-resistance of each extracted switch cell at its node's level, with the schematic replicas of the previous release at tt beside it.
+
+| switch (kOhm) | tt | slow | fast | schematic tt |
+|---|---|---|---|---|
+| switch_refp at REFP | 2.14 | 2.08 | 2.21 | 2.10 |
+| switch_tg at REFP | 2.13 | 2.08 | 1.58 | 2.09 |
+| switch_refn at REFN | 1.01 | 0.92 | 1.04 | 0.97 |
+| switch_tg at REFN | 1.01 | 0.93 | 1.04 | 0.97 |
+| switch_tg at VCM | 1.39 | 1.76 | 1.25 | 1.36 |
+
+- Every path's low-frequency density reads 0.9 to 1.2 percent above 4kT times the sum of its replicas, so the kit's model gives an on hv switch its thermal noise to that margin at all three corners. We kept the transistor cells and need no resistor stand-in.
+- The extracted cells read 2 to 4 percent above the schematic replicas at tt, from the wire resistance of their Metal2 and Metal3 taps.
+- The input switch is read at VCM alone. kT/Cs does not depend on Ron, and the resistor cases of the tests (500 Ohm and 20 kOhm) read within 1 percent, so the swing's higher Ron at 0.85 V and 2.45 V changes the corner, not the integral.
 
 ## Noise gain to the input
 
@@ -226,7 +266,7 @@ For this integrator the plan's reading gives g = 1 and h = 1 + Cp/Ci = 1.042, an
 
 ## Settling
 
-benches/settling.sp runs the extracted bias and OTA in the integration network of netlist/ota_bench.spice, now clocked. Each half has its phase-1 gates (PH1D on the input, PH1 from the summing side of Cs to VCM), its phase-2 gates (PH2D on the DAC side, PH2 to the summing node) and two D-selected DAC switches, a PMOS to REFP and an NMOS to REFN. D high gives the INP half REFP and the INN half REFN. The Cs, Ci, wiring and 0.5 pF load capacitors are the cap_cmim of loopgain, and CMFB_OUT is joined to CMFB_IN as in first_integrator. The phases, D and the input come from ideal sources with 1 ns edges, scaled from a clock supply of their own. benches/settling_schedule.py holds the phase table of the plan and writes the sources into benches/settling_stimulus.spice, which `make` rebuilds and signoff holds equal to the committed file.
+benches/settling.sp runs the extracted bias, OTA and switch cells in the integration network, now clocked. Each half has its phase-1 gates (PH1D on the input, PH1 from the summing side of Cs to VCM), its phase-2 gates (PH2D on the DAC side, PH2 to the summing node), all switch_tg, and two D-selected DAC cells, switch_refp to REFP and switch_refn to REFN. The B side of a cell, where its dummies sit, faces Cs on the PH1, PH1D and PH2D gates, the summing node on the PH2 gate, and the PH2D gate on the DAC cells. D high gives the INP half REFP and the INN half REFN. The Cs, Ci, wiring and 0.5 pF load capacitors are the cap_cmim of loopgain, and CMFB_OUT is joined to CMFB_IN as in first_integrator. The phases, D and the input come from ideal sources with 1 ns edges, scaled from a clock supply of their own. benches/settling_schedule.py holds the phase table of the plan and writes the sources into benches/settling_stimulus.spice, which `make` rebuilds and signoff holds equal to the committed file.
 
 - Until 50 ns the deck shorts each Ci and gives each summing node 1 MOhm to VCM, with phase 1 on, so the state starts at zero. Newton still landed on the state with the pair off at fast after extraction, so the deck searches its operating point with `optran`, a pseudo-transient from the hints, which found the running state at every corner (R21). It skips Newton's first iteration and the gmin and source stepping, for the tail fault's sake (section The tail fault). signoff notes that this operating point came from ngspice's transient fallback, and the guards below are what hold it.
 - The start is held to its guards before the transient. The output and summing-node common modes must lie within 0.1 V of VCM, the outputs within 0.1 V of each other, and the OTA's TAIL above 0.3 V. A start that misses them writes its values and runs no transient, and the post script prints the failed step (settle_ns 1000, step_error_pct 100, slew 0), so a dead amplifier fails the row rather than voiding the run (R19). Where ngspice finds no operating point at all, the deck writes a start with the held flag -1 and the post script prints the same failed step without the common-mode offsets.
@@ -238,21 +278,21 @@ Figures from the settling bench in `signoff run signoff/first_integrator.toml` o
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| settle_ns, worst of three | 95.1 | 124.7 | 72.6 |
-| through zero, to the edge, from the edge (ns) | 93.9, 95.1, 93.4 | 122.2, 124.7, 121.1 | 72.1, 72.6, 71.9 |
-| slew_v_per_us, least of three | 46.0 | 32.0 | 65.9 |
-| slew_mean_v_per_us, least of three | 34.7 | 22.4 | 52.0 |
+| settle_ns, worst of three | 95.7 | 125.5 | 73.2 |
+| through zero, to the edge, from the edge (ns) | 94.5, 95.7, 94.1 | 123.0, 125.5, 121.9 | 72.7, 73.2, 72.5 |
+| slew_v_per_us, least of three | 45.6 | 31.8 | 65.2 |
+| slew_mean_v_per_us, least of three | 34.5 | 22.2 | 51.6 |
 | ITAIL/Cc with 50 fF of wiring across Cc (V/us) | 26.0 | 17.1 | 39.4 |
-| step_error_pct, worst | 0.014 | 0.016 | 0.016 |
-| kick, wrong way (V) | 0.64 | 0.64 | 0.63 |
-| output_cm_offset_mv | 7.8 | 10.9 | 6.2 |
-| summing_cm_offset_mv | 0.3 | 0.3 | 0.1 |
+| step_error_pct, worst | 0.016 | 0.016 | 0.018 |
+| kick, wrong way (V) | 0.63 | 0.63 | 0.61 |
+| output_cm_offset_mv | 7.9 | 11.0 | 6.3 |
+| summing_cm_offset_mv | 3.5 | 3.5 | 3.7 |
 
-- The settling row (200 ns) is met at every corner, with 75 ns to spare at slow. The slew stretch row (50 V/us) is met at fast and missed at tt and slow.
-- At slow the step to the edge goes as follows. The DAC edge kicks the differential output 0.64 V the wrong way through Ci. The OTA is back at its start after 26 ns, reaches 99 percent of the step at 65 ns, overshoots by 17 mV at 78 ns and settles into the band by 125 ns without a later hump. At tt and fast the overshoot is 25 to 46 mV. The previous release overshot by 120 to 170 mV and left its band again with a hump of about 1 mV.
+- The settling row (200 ns) is met at every corner, with 74 ns to spare at slow. The slew stretch row (50 V/us) is met at fast and missed at tt and slow.
+- At slow the step to the edge goes as follows. The DAC edge kicks the differential output 0.63 V the wrong way through Ci. The OTA is back at its start after 26 ns, reaches 99 percent of the step at 65 ns, overshoots by 17 mV at 79 ns and settles into the band by 125 ns without a later hump. At tt and fast the overshoot is 25 to 46 mV. The previous release overshot by 120 to 170 mV and left its band again with a hump of about 1 mV.
 - The largest rate reads 1.7 to 1.9 times ITAIL/Cc and the mean rate 1.3 times, so the first stage's Miller bound no longer describes the slew. In the schematic scan the rate rose with the sink current at a fixed first stage. We did not find what carries the first-stage current past ITAIL during the step.
-- The summing nodes hold their common mode through the switched Cs alone once the reset opens, 0.3 mV from VCM at worst.
-- The model's settling at the built OTA, with the measured GBW and slew, reads 66, 82 and 53 ns against the bench's 95, 125 and 73 ns (doc/model.md, section The built OTA). The model's step starts from rest, without the kick and the common-mode excursion.
+- The summing nodes hold their common mode through the switched Cs alone once the reset opens, 3.7 mV from VCM at worst. With the schematic switches it was 0.3 mV, with the first drawing of the extracted switch cells 1.1 mV, and with the cells as built, whose A column couples more to PGATE (doc/switches.md, section Weaknesses), 3.5 to 3.7 mV. We did not trace which edge moves it, against the own row's 100 mV.
+- The model's settling at the built OTA, with the measured GBW and slew, reads 66, 82 and 53 ns against the previous release's bench figures of 95, 125 and 73 ns (doc/model.md, section The built OTA). The model's step starts from rest, without the kick and the common-mode excursion.
 
 ### Step control and cost
 

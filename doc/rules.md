@@ -2,7 +2,7 @@
 
 ## Guard-ring check
 
-Every hv transistor of our blocks sits in its own tap ring, drawn by the ring primitives around each device group. We check this on the built GDS with our own KLayout deck, since the kit's DRC deck does not ask for rings. `make check-rings` builds the GDS and runs it on bias and ota, and `make test` runs it before signoff. By hand it is `python -m orchardcells.rules.rings GDS...`.
+Every hv transistor of our blocks sits in its own tap ring, drawn by the ring primitives around each device group. We check this on the built GDS with our own KLayout deck, since the kit's DRC deck does not ask for rings. `make check-rings` builds the GDS and runs it on bias, ota and the three switch cells, and `make test` runs it before signoff. By hand it is `python -m orchardcells.rules.rings GDS...`.
 
 ### What it requires
 
@@ -30,8 +30,11 @@ The built blocks give the following.
 |---|---|---|---|---|---|
 | bias | 6 | 3 | 1 | 63 | 50 |
 | ota | 11 | 4 | 5 | 174 | 64 |
+| switch_tg | 1 | 1 | 0 | 2 | 2 |
+| switch_refp | 0 | 1 | 0 | 0 | 2 |
+| switch_refn | 1 | 0 | 0 | 2 | 0 |
 
-The rings without devices are those of the rppd resistors. The ring counts equal the device groups that each block generator places, leaving out the cap_cmim array, which has no tap ring. A gate is one finger, so the gate counts are the fingers of the netlist's transistors (the sum of their ng) plus one dummy finger at each end of each row. That is 91 + 22 = 113 in bias and 210 + 28 = 238 in ota. The LVS device counts of 57 and 173 count each kit instance of the netlist once, whatever its fingers, with no dummies but with the resistor segments and capacitor units (49 transistors and 8 rppd segments in bias, 87 transistors, 62 rppd segments and 24 cap_cmim units in ota).
+The rings without devices are those of the rppd resistors. The ring counts equal the device groups that each block generator places, leaving out the cap_cmim array, which has no tap ring. A gate is one finger, so the gate counts are the fingers of the netlist's transistors (the sum of their ng) plus one dummy finger at each end of each row. That is 91 + 22 = 113 in bias and 210 + 28 = 238 in ota. The LVS device counts of 57 and 173 count each kit instance of the netlist once, whatever its fingers, with no dummies but with the resistor segments and capacitor units (49 transistors and 8 rppd segments in bias, 87 transistors, 62 rppd segments and 24 cap_cmim units in ota). The switch cells' dummies are in their netlists, so there each ring holds the netlist's fingers alone, a switch and its dummy.
 
 ### What it does not check
 
