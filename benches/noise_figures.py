@@ -173,7 +173,7 @@ def replica_ohms(folder: Path) -> dict[str, float]:
 
 
 def network_cs(corner: str) -> float:
-    """Cs in F by hand: the network's cap_cmim units from the kit's area and edge terms, the area term at the corner."""
+    """Cs in F in closed form: the network's cap_cmim units from the kit's area and edge terms, the area term at the corner."""
     integrator = sizing.load("modulator")["integrator"]
     side = network.square_side(integrator["unit_cap_ff"])
     unit_ff = network.AREA_FF_PER_UM2 * point.corner_factors(corner).cap * side ** 2 + network.EDGE_FF_PER_UM * 4 * side

@@ -415,7 +415,7 @@ def test_schematic_sampled_variance_against_one_pole(schematic):
 
 
 def test_schematic_switch_noise_against_kt_over_cs(schematic):
-    # 64.4 uV at tt against 64.36 uV by hand
+    # 64.4 uV at tt against 64.36 uV in closed form
     assert schematic["switch_kt_c_error_pct"] < 2
     assert schematic["switch_error_db"] == pytest.approx(0.0, abs=0.1)
 

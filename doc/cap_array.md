@@ -66,9 +66,9 @@ The halves agree to the extraction's last digit, since one is drawn as the mirro
 
 Of T_CI_P's 142.9 fF, 46.1 fF goes to B_CI_P and 30.2 fF to T_CS_P. Only 32.8 fF goes to DUMMY and the substrate, and 30.7 fF to nets of the N half, 18.9 fF of it to T_CI_N. By arithmetic on these couplings, not simulated, the wiring adds 8 fF to Cs and 38 fF to Ci for a differential signal, which lowers a1 by 0.1 percent.
 
-### Hand estimate
+### Closed-form estimate
 
-B_CS_P to B_CI_P is 39.5 fF in the extraction. By hand with the kit's Magic extraction values for metal4 under metal5 (67.225 aF/um2 of overlap, 41.956 aF/um of edge fringe to the plate above, and a metal4 sidewall of 49.526 divided by the space plus 0.004 um, in aF/um), a 0.3 um track under a 14.06 um plate couples 0.28 fF by area and 1.18 fF by its two edges. Each row has one half with the P groups, where B_CS_P runs under 4 ci_p plates and B_CI_P under one cs_p plate, 7.3 fF a row and 29.3 fF over 4 rows. The two tracks run 6.13 um apart for about 78 um a row, another 2.5 fF. The hand figure of 31.8 fF is 0.81 of the extraction's.
+B_CS_P to B_CI_P is 39.5 fF in the extraction. A closed-form estimate takes the kit's Magic extraction values for metal4 under metal5 (67.225 aF/um2 of overlap, 41.956 aF/um of edge fringe to the plate above, and a metal4 sidewall of 49.526 divided by the space plus 0.004 um, in aF/um). With them a 0.3 um track under a 14.06 um plate couples 0.28 fF by area and 1.18 fF by its two edges. Each row has one half with the P groups, where B_CS_P runs under 4 ci_p plates and B_CI_P under one cs_p plate, 7.3 fF a row and 29.3 fF over 4 rows. The two tracks run 6.13 um apart for about 78 um a row, another 2.5 fF. The estimate of 31.8 fF is 0.81 of the extraction's.
 
 ## Sign-off run
 

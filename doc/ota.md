@@ -127,16 +127,16 @@ The miller_cap_halved patch gives each Miller capacitor 5 units instead of 10 in
 
 | corner | phase margin, schematic | predicted after extraction | extracted fault run | CM phase margin, schematic | predicted after extraction | extracted fault run |
 |---|---|---|---|---|---|---|
-| tt | 67.4 | 52.9 | 57.3 | 48.0 | 43.0 | 39.0 |
-| slow | 69.9 | 55.4 | 60.0 | 51.2 | 46.2 | 41.8 |
-| fast | 64.6 | 50.1 | 54.5 | 44.5 | 39.5 | 36.2 |
+| tt | 67.4 | 52.9 | 57.4 | 48.0 | 43.0 | 38.9 |
+| slow | 69.9 | 55.4 | 60.1 | 51.2 | 46.2 | 41.7 |
+| fast | 64.6 | 50.1 | 54.6 | 44.5 | 39.5 | 36.1 |
 
-Margins are in degrees, and the extracted column comes from the fault runs of `signoff run signoff/first_integrator.toml` of this release.
+Margins are in degrees, and the extracted column comes from the fault runs of `signoff run signoff/first_integrator.toml` of this release, with the bias extracted with wire resistance and the extracted switch cells. The previous release's runs read 57.3, 60.01 and 54.5 degrees and 39.0, 41.8 and 36.2 degrees common mode.
 
-- miller_cap_halved must fail spec:phase_margin. It is caught at tt and fast. At slow the halved Cc reads 60.01 degrees and passes by 0.01 degree. The extraction cost the halved OTA about 10 degrees, not the 14.5 we took from variant 3, so our differential prediction was 4.4 to 4.6 degrees low, and the common-mode one 3.3 to 4.4 degrees high.
+- miller_cap_halved must fail spec:phase_margin. It is caught at tt and fast. At slow the halved Cc reads 60.10 degrees and passes by 0.10 degree. The extraction cost the halved OTA about 10 degrees, not the 14.5 we took from variant 3, so our differential prediction was 4.4 to 4.6 degrees low, and the common-mode one 3.3 to 4.4 degrees high.
 - On the schematic the halved Cc keeps 64.6 to 69.9 degrees and would survive everywhere, so the catch rests on the extraction, as in the previous release (R15). The redesign made this thinner, since the doubled second stage lifts the halved margin.
-- miller_cap_halved_cm applies the same patch and must fail spec:cm_phase_margin, since the Miller capacitors compensate the common-mode loop too. It is caught at all three corners, 3.2 to 8.8 degrees under the row.
-- In the previous release the same patch read 53.4, 56.0 and 50.7 degrees and 35.4, 38.5 and 32.3 degrees common mode.
+- miller_cap_halved_cm applies the same patch and must fail spec:cm_phase_margin, since the Miller capacitors compensate the common-mode loop too. It is caught at all three corners, 3.3 to 8.9 degrees under the row.
+- Before the redesign for slew the same patch read 53.4, 56.0 and 50.7 degrees and 35.4, 38.5 and 32.3 degrees common mode.
 - tail_mirror_halved halves the first-stage tail and must fail spec:settling. Its prediction and runs are in section Settling, under The tail fault.
 
 ## Noise
@@ -205,7 +205,7 @@ The same deck reads the switches' kT/C on copies of each side's Cs with its extr
 - Phase 1. Cs runs through a switch_tg to an input at VCM and through another to VCM.
 - Phase 2. Cs runs through the D-selected DAC cell and a switch_tg to its side's reference, and through the summing-node switch_tg to a summing node held at VCM. The OTA's share of phase 2 is the sampled term above.
 - .noise reads the voltage across the capacitance inside the kit's cap_cmim, past its 55 mOhm series resistor. Across the terminals, that resistor's flat density added 5 percent to the integral up to 1 THz in a scratch run at tt on the schematic switches. The sweep runs from 1 Hz to 100 GHz.
-- The post script integrates each density over the sweep and compares it with kT/Cs by hand, with Cs from the kit's area and edge terms of cap_cmim (1.0005 pF at tt, the area term times 1.1 at slow and 0.9 at fast) at the corner's temperature. switch_kt_c_error_pct is the worst of the four departures, and the own row switch_kt_c holds it to 10 percent.
+- The post script integrates each density over the sweep and compares it with kT/Cs in closed form, with Cs from the kit's area and edge terms of cap_cmim (1.0005 pF at tt, the area term times 1.1 at slow and 0.9 at fast) at the corner's temperature. switch_kt_c_error_pct is the worst of the four departures, and the own row switch_kt_c holds it to 10 percent.
 - Below the corner of Cs and its path, Cs sees the path's whole 4kTR. The post script prints that R beside the sum of the replicas along the path, which tells whether the kit gives an on hv switch its thermal noise.
 - The in-band switch term is the four variances over OSR, the sides and phases uncorrelated. It joins the noise_model row's worst ratio against the model's 4kT/(Cs OSR), with the model's Cs of 1 pF times its corner factor.
 
@@ -213,7 +213,7 @@ Figures of the noise bench in `signoff run signoff/first_integrator.toml` of thi
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| kT/Cs by hand (uV rms) | 64.36 | 54.10 | 74.07 |
+| kT/Cs in closed form (uV rms) | 64.36 | 54.10 | 74.07 |
 | phase 1, P and N (uV rms) | 64.58 | 54.26 | 74.33 |
 | phase 2, P (uV rms) | 64.45 | 54.17 | 74.22 |
 | phase 2, N (uV rms) | 64.56 | 54.26 | 74.30 |
@@ -292,7 +292,7 @@ Figures from the settling bench in `signoff run signoff/first_integrator.toml` o
 - At slow the step to the edge goes as follows. The DAC edge kicks the differential output 0.63 V the wrong way through Ci. The OTA is back at its start after 26 ns, reaches 99 percent of the step at 65 ns, overshoots by 17 mV at 79 ns and settles into the band by 125 ns without a later hump. At tt and fast the overshoot is 25 to 46 mV. The previous release overshot by 120 to 170 mV and left its band again with a hump of about 1 mV.
 - The largest rate reads 1.7 to 1.9 times ITAIL/Cc and the mean rate 1.3 times, so the first stage's Miller bound no longer describes the slew. In the schematic scan the rate rose with the sink current at a fixed first stage. We did not find what carries the first-stage current past ITAIL during the step.
 - The summing nodes hold their common mode through the switched Cs alone once the reset opens, 3.7 mV from VCM at worst. With the schematic switches it was 0.3 mV, with the first drawing of the extracted switch cells 1.1 mV, and with the cells as built, whose A column couples more to PGATE (doc/switches.md, section Weaknesses), 3.5 to 3.7 mV. We did not trace which edge moves it, against the own row's 100 mV.
-- The model's settling at the built OTA, with the measured GBW and slew, reads 66, 82 and 53 ns against the previous release's bench figures of 95, 125 and 73 ns (doc/model.md, section The built OTA). The model's step starts from rest, without the kick and the common-mode excursion.
+- The model's settling at the built OTA, with the measured GBW and slew, reads 66, 82 and 54 ns against the bench's 96, 125 and 73 ns (doc/model.md, section The built OTA). The model's step starts from rest, without the kick and the common-mode excursion.
 
 ### Step control and cost
 
@@ -369,12 +369,12 @@ The slew stretch row (50 V/us) stays unmet with 32.0 V/us at slow. Variant 2 rea
 
 ## Weaknesses
 
-- The slew stretch row is missed at tt and slow, with 32.0 V/us at slow. A class-A sink cannot reach 50 V/us there under the supply row, and we did not try a class-AB sink (section Redesign for slew).
-- miller_cap_halved is caught at tt and fast only. At slow the halved Cc reads 60.01 degrees after extraction, and on the schematic it keeps 64.6 to 69.9 degrees everywhere, so the catch rests on what the extraction costs.
+- The slew stretch row is missed at tt and slow, with 31.8 V/us at slow. A class-A sink cannot reach 50 V/us there under the supply row, and we did not try a class-AB sink (section Redesign for slew).
+- miller_cap_halved is caught at tt and fast only. At slow the halved Cc reads 60.10 degrees after extraction, and on the schematic it keeps 64.6 to 69.9 degrees everywhere, so the catch rests on what the extraction costs.
 - The common-mode loop through the VDD wiring keeps a factor of 2 to 3 on the wiring's resistance at tt and slow. We did not find the segment that carries it, and the integrator will feed the OTA's VDD through wiring of its own. The crossings were not run, so whether this loop is what R24 saw at two cold crossings is not known.
 - Tails of 8 and 10 units found no running start in the settling deck, and we did not trace why.
 - The tail fault's circuit found no operating point at all at one corner of two of the four extractions it met while Newton ran first. The pseudo-transient alone found the state with the pair off at every corner of the two we kept, but a catch that rests on the operating point search of a broken circuit stays fragile, since each extraction numbers its nets anew.
-- The model's settling at the built OTA reads 20 to 43 ns under the bench, since it leaves out the kick and the common-mode excursion (doc/model.md, section The built OTA). Its halved-tail figures are those of its own sizing point, not of this OTA.
+- The model's settling at the built OTA reads 19 to 43 ns under the bench, since it leaves out the kick and the common-mode excursion (doc/model.md, section The built OTA). Its halved-tail figures are those of its own sizing point, not of this OTA.
 - The common-mode margin at fast is 52.6 degrees, 7.6 degrees above its row.
 - The output common mode sits 7 to 13 mV below VCM after extraction (loopgain's outputs), set by the CMFB amplifier's low gain against the small mismatch between the tail current and the loads. The tail diode is not cascoded, so its drain sits higher than the tail's.
 - The CM return ratio depends on the bench's reset path. With the 1 GOhm across Ci alone (schematic, before the tail had its cascode), and with 10 MOhm to VCM after extraction at slow, it turned its sign at low frequency, and the OTA's input-to-output common-mode gain with the CMFB open rose from 26 dB to 39 dB at slow with extraction. The settling bench shows the switched integrator holding the summing nodes' common mode within 0.3 mV of VCM without that path.

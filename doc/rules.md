@@ -2,7 +2,7 @@
 
 ## Guard-ring check
 
-Every hv transistor of our blocks sits in its own tap ring, drawn by the ring primitives around each device group. We check this on the built GDS with our own KLayout deck, since the kit's DRC deck does not ask for rings. `make check-rings` builds the GDS and runs it on bias, ota and the three switch cells, and `make test` runs it before signoff. By hand it is `python -m orchardcells.rules.rings GDS...`.
+Every hv transistor of our blocks sits in its own tap ring, drawn by the ring primitives around each device group. We check this on the built GDS with our own KLayout deck, since the kit's DRC deck does not ask for rings. `make check-rings` builds the GDS and runs it on bias, ota and the three switch cells, and `make test` runs it before signoff. Run alone, it is `python -m orchardcells.rules.rings GDS...`.
 
 ### What it requires
 
