@@ -244,11 +244,35 @@ def test_shield_on_the_lower_ring_stands_between_a_and_b(layout, case):
     block = build(layout, case)
     nets = Nets(block.cell)
     found = columns(block, nets)
-    shields = found[nets.port(block, shield_net(case))]
+    a, b = block.ports["A"].box, block.ports["B"].box
+    shields = [box for box in found[nets.port(block, shield_net(case))] if a.right < box.left and box.right < b.left]
     assert len(shields) == 1
-    shield, a, b = shields[0], block.ports["A"].box, block.ports["B"].box
-    assert a.right < shield.left and shield.right < b.left
-    assert shield.bottom <= b.bottom and shield.top >= b.top
+    assert shields[0].bottom <= b.bottom and shields[0].top >= b.top
+
+
+@pytest.mark.parametrize("case", DEVICES)
+def test_shield_on_the_lower_ring_stands_between_the_clocks_and_a(layout, case):
+    block = build(layout, case)
+    nets = Nets(block.cell)
+    found = columns(block, nets)
+    a = block.ports["A"].box
+    clocks = [port.box for name, port in block.ports.items() if name not in ("A", "B") and port.layer == "Metal3"]
+    assert clocks and all(clock.right < a.left for clock in clocks)
+    shields = [box for box in found[nets.port(block, shield_net(case))]
+               if max(clock.right for clock in clocks) < box.left and box.right < a.left]
+    assert len(shields) == 1
+    assert shields[0].bottom <= a.bottom and shields[0].top >= a.top
+
+
+@pytest.mark.parametrize("case", DEVICES)
+def test_only_the_shield_stands_beside_a_on_the_clocks_side(layout, case):
+    block = build(layout, case)
+    nets = Nets(block.cell)
+    a = block.ports["A"].box
+    beside = [box for boxes in columns(block, nets).values() for box in boxes
+              if box.right < a.left and box.bottom < a.top and box.top > a.bottom]
+    nearest = max(beside, key=lambda box: box.right)
+    assert nets.at("Metal3", nearest.center()) == nets.port(block, shield_net(case))
 
 
 @pytest.mark.parametrize("case", DEVICES)

@@ -31,8 +31,8 @@ POLARITY_ORDER = ("nmos", "pmos")
 # NGATE is high while the switch conducts and PGATE is its complement
 PHASES = {"nmos": ("NGATE", "PGATE"), "pmos": ("PGATE", "NGATE")}
 # Metal3 columns from left to right. The clocks stand left of the row, A over its left end and B over its
-# right end, with a shield on the lower ring's net between A and B
-COLUMNS = ["NGATE", "PGATE", "A", "SHIELD", "B"]
+# right end, with shields on the lower ring's net between the clocks and A and between A and B
+COLUMNS = ["NGATE", "PGATE", "CLOCK_SHIELD", "A", "SHIELD", "B"]
 # Gap from the lower half's outline, its oxide TGO.a past the ptap ring, to the NWell above, which keeps
 # the ring 0.77 um from the well, past NW.f1
 HALF_GAP = 0.5
@@ -118,8 +118,9 @@ def column_places(left: int, right: int) -> dict[str, int]:
     a = snap(left)
     b = snap(right - width)
     return {
-        "NGATE": a - 2 * pitch,
-        "PGATE": a - pitch,
+        "NGATE": a - 3 * pitch,
+        "PGATE": a - 2 * pitch,
+        "CLOCK_SHIELD": a - pitch,
         "A": a,
         "SHIELD": snap((a + width + b) // 2 - width // 2),
         "B": b,
@@ -133,7 +134,8 @@ def switch(layout: db.Layout, devices: dict[str, tuple[float, float]], fingers: 
     devices maps "nmos" and "pmos" to (w, l) in um, w over all fingers. Each device sits in its own ring,
     the nmos below, and Metal3 columns join the halves' tracks into the ports A, B, NGATE and PGATE,
     beside the ring nets. The nmos takes NGATE and its dummy PGATE, and the pmos PGATE and its dummy NGATE.
-    A Metal3 shield on the lower ring's net runs beside B over B's whole length, between B and A."""
+    Metal3 shields on the lower ring's net run beside B over B's whole length, between B and A, and beside A
+    over A's whole length, between A and the clocks."""
     checked = check_switch(devices, fingers)
     cell = layout.create_cell(unique_name(layout, name or "switch"))
 
@@ -171,13 +173,16 @@ def switch(layout: db.Layout, devices: dict[str, tuple[float, float]], fingers: 
         low, high = widen(min(box.bottom for box in boxes), max(box.top for box in boxes), shortest("Metal3", width))
         ports[net] = Port("Metal3", insert(cell, "Metal3", db.Box(x, low, x + width, high)))
 
-    # shield
-    x = places["SHIELD"]
+    # shields
+    # Shield A from the clocks as well, since the PGATE column beside it alone put 1.5 fF more on A than
+    # NGATE did, a charge of one sign at every edge that moved the summing nodes' common mode
     _, edge = ring_tops[0]
-    pad = db.Box(x, edge.bottom, x + width, edge.top)
-    draw_via_stack(cell, "Metal1", "Metal3", pad)
-    left, right = widen(pad.left, pad.right, shortest("Metal2", pad.height()))
-    insert(cell, "Metal2", db.Box(left, pad.bottom, right, pad.top))
-    b = ports["B"].box
-    insert(cell, "Metal3", db.Box(x, min(b.bottom, pad.bottom), x + width, max(b.top, pad.top)))
+    for name, guarded in (("SHIELD", "B"), ("CLOCK_SHIELD", "A")):
+        x = places[name]
+        pad = db.Box(x, edge.bottom, x + width, edge.top)
+        draw_via_stack(cell, "Metal1", "Metal3", pad)
+        left, right = widen(pad.left, pad.right, shortest("Metal2", pad.height()))
+        insert(cell, "Metal2", db.Box(left, pad.bottom, right, pad.top))
+        span = ports[guarded].box
+        insert(cell, "Metal3", db.Box(x, min(span.bottom, pad.bottom), x + width, max(span.top, pad.top)))
     return finish(cell, ports)

@@ -136,7 +136,7 @@ The model's settling terms at the OTA as built, from the figures in orchardcells
 | corner | GBW (MHz) | slew, differential (V/us) | Cc (pF) | gm1 = 2 pi GBW Cc (uS) | tau (ns) | model settling (ns) | bench settle_ns | integration settling term (V2) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 26.27 | 45.6 | 0.50 | 82.5 | 8.03 | 66 | 95.7 | 7.40e-28 |
-| slow | 21.09 | 31.8 | 0.50 | 66.3 | 10.00 | 82 | 125.5 | 9.53e-23 |
+| slow | 21.09 | 31.8 | 0.50 | 66.3 | 10.00 | 82 | 125.5 | 9.51e-23 |
 | fast | 32.89 | 65.2 | 0.50 | 103.3 | 6.41 | 54 | 73.2 | 3.23e-34 |
 
 - The model's step is a1 Vref per side from rest. The bench's step starts with the DAC's kick the wrong way through Ci, and the common mode of the outputs moves while the OTA slews, so the bench's figure is the longer one.

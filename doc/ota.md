@@ -283,15 +283,15 @@ Figures from the settling bench in `signoff run signoff/first_integrator.toml` o
 | slew_v_per_us, least of three | 45.6 | 31.8 | 65.2 |
 | slew_mean_v_per_us, least of three | 34.5 | 22.2 | 51.6 |
 | ITAIL/Cc with 50 fF of wiring across Cc (V/us) | 26.0 | 17.1 | 39.4 |
-| step_error_pct, worst | 0.016 | 0.016 | 0.018 |
+| step_error_pct, worst | 0.016 | 0.016 | 0.017 |
 | kick, wrong way (V) | 0.63 | 0.63 | 0.61 |
 | output_cm_offset_mv | 7.9 | 11.0 | 6.3 |
-| summing_cm_offset_mv | 3.5 | 3.5 | 3.7 |
+| summing_cm_offset_mv | 0.8 | 0.2 | 1.2 |
 
 - The settling row (200 ns) is met at every corner, with 74 ns to spare at slow. The slew stretch row (50 V/us) is met at fast and missed at tt and slow.
 - At slow the step to the edge goes as follows. The DAC edge kicks the differential output 0.63 V the wrong way through Ci. The OTA is back at its start after 26 ns, reaches 99 percent of the step at 65 ns, overshoots by 17 mV at 79 ns and settles into the band by 125 ns without a later hump. At tt and fast the overshoot is 25 to 46 mV. The previous release overshot by 120 to 170 mV and left its band again with a hump of about 1 mV.
 - The largest rate reads 1.7 to 1.9 times ITAIL/Cc and the mean rate 1.3 times, so the first stage's Miller bound no longer describes the slew. In the schematic scan the rate rose with the sink current at a fixed first stage. We did not find what carries the first-stage current past ITAIL during the step.
-- The summing nodes hold their common mode through the switched Cs alone once the reset opens, 3.7 mV from VCM at worst. With the schematic switches it was 0.3 mV, with the first drawing of the extracted switch cells 1.1 mV, and with the cells as built, whose A column couples more to PGATE (doc/switches.md, section Weaknesses), 3.5 to 3.7 mV. We did not trace which edge moves it, against the own row's 100 mV.
+- The summing nodes hold their common mode through the switched Cs alone once the reset opens, 1.2 mV from VCM at worst. With the schematic switches it was 0.3 mV. A switch_tg whose A column stood beside PGATE alone put charge of one sign on both halves at every edge and moved it to 3.5 to 3.7 mV, and a shield between the clocks and A brought it back (doc/switches.md, section Results).
 - The model's settling at the built OTA, with the measured GBW and slew, reads 66, 82 and 54 ns against the bench's 96, 125 and 73 ns (doc/model.md, section The built OTA). The model's step starts from rest, without the kick and the common-mode excursion.
 
 ### Step control and cost

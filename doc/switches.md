@@ -35,40 +35,47 @@ The numbers give the order of the subcircuit's ports. In a DAC cell GATE is alwa
 - Each device and its dummy sit in one row inside their own 0.5 um tap ring under ThickGateOx, a ptap ring on VSS round the NMOS and an ntap ring on VDD round the PMOS. The dummy sits right of the switch at the least Activ spacing, beside the switch's B strip.
 - Each ring holds four Metal2 bands, from the bottom A, the dummy's gate, the switch's gate and B. A reaches down from the switch's A strip and B up from its B strip and both dummy strips. The switch's gate is contacted over its A strip and the dummy's gate over the dummy's inner strip.
 - In switch_tg the NMOS ring's oxide edge sits 0.5 um below the PMOS ring's NWell, and one ThickGateOx covers both.
-- Five Metal3 columns stand from left to right: NGATE, PGATE, A, a shield and B (GATE_BAR and GATE in switch_refp, GATE and GATE_BAR in switch_refn). A stands over the switch's A strip and B over the dummy's outer strip. The two clock columns stand left of the row, over the clearance and the ring.
+- Six Metal3 columns stand from left to right: NGATE, PGATE, a shield, A, a shield and B (GATE_BAR and GATE in switch_refp, GATE and GATE_BAR in switch_refn). A stands over the switch's A strip and B over the dummy's outer strip. The two clock columns stand left of the row, over the clearance and the ring.
 - Each net's Metal2 runs in its band only from its landing to its column. So no A metal crosses B metal, and no clock crosses B outside the devices.
-- The shield is on the lower ring's net, VSS in switch_tg and switch_refn and VDD in switch_refp. It lands on that ring's top side and runs midway between A and B over B's whole length, so B has no other column beside it.
-- The cells keep their outlines, since the clock columns fit inside the ring's clearance and the well or oxide margin.
+- The shields are on the lower ring's net, VSS in switch_tg and switch_refn and VDD in switch_refp. Each lands on that ring's top side. One runs midway between A and B over B's whole length, so B has no other column beside it, and the other stands between the clocks and A over A's whole length.
+- switch_tg and switch_refp keep the outlines of the ring's clearance and the well or oxide margin. In switch_refn the clock columns reach past them, and the cell is 0.32 um wider.
 
 | cell | width x height (um) | area (um2) |
 |---|---|---|
 | switch_tg | 6.07 x 17.16 | 104.2 |
 | switch_refp | 6.07 x 9.68 | 58.8 |
-| switch_refn | 5.01 x 6.98 | 35.0 |
+| switch_refn | 5.33 x 6.98 | 37.2 |
 
 ## Results
 
-We ran `make views`, `signoff run signoff/first_integrator.toml --only drc,lvs,pex,rebuilt -v` and `make check-rings`. The committed switch netlists equal the built ones.
+Figures of `signoff run signoff/first_integrator.toml` of this release and of `make check-rings`. The committed switch netlists equal the built ones.
 
 | cell | drc | lvs | pex wiring (fF) | wire resistors |
 |---|---|---|---|---|
-| switch_tg | no violation | 4 devices and 6 ports match | 11.19 | 22 |
-| switch_refp | no violation | 2 devices and 5 ports match | 3.98 | 11 |
-| switch_refn | no violation | 2 devices and 5 ports match | 2.66 | 11 |
+| switch_tg | no violation | 4 devices and 6 ports match | 12.99 | 22 |
+| switch_refp | no violation | 2 devices and 5 ports match | 4.56 | 11 |
+| switch_refn | no violation | 2 devices and 5 ports match | 3.06 | 11 |
 
 The guard-ring check finds each ring closed at 0.5 um with its switch and its dummy.
 
-We summed Magic's wiring capacitance between each pair of nets in the extracted cells. The table gives B's, in fF. The clocks are GATE and GATE_BAR in the DAC cells, and ground is the ring nets and the substrate.
+We summed Magic's wiring capacitance between each pair of nets in the cells that `signoff extract` wrote. The tables give B's and A's, in fF. The clocks are GATE and GATE_BAR in the DAC cells, and ground is the ring nets and the substrate.
 
 | cell | B to A | B to NGATE or GATE | B to PGATE or GATE_BAR | B to ground | B in all |
 |---|---|---|---|---|---|
 | switch_tg | 0.33 | 0.27 | 0.25 | 2.45 | 3.29 |
-| switch_refp | 0.21 | 0.11 | 0.16 | 0.89 | 1.37 |
-| switch_refn | 0.10 | 0.08 | 0.13 | 0.72 | 1.03 |
+| switch_refp | 0.21 | 0.11 | 0.16 | 0.92 | 1.39 |
+| switch_refn | 0.10 | 0.08 | 0.13 | 0.74 | 1.04 |
+
+| cell | A to NGATE or GATE | A to PGATE or GATE_BAR | A to ground |
+|---|---|---|---|
+| switch_tg | 0.26 | 0.29 | 2.71 |
+| switch_refp | 0.13 | 0.12 | 0.56 |
+| switch_refn | 0.09 | 0.12 | 0.47 |
 
 - The first drawing of the cells had the A and B columns side by side, each crossing a track of the other, and B in switch_tg coupled 0.83 fF to A, 0.85 fF to NGATE and 1.08 fF to PGATE. In the settling bench the input moves by 1.5 V a side with a 1 ns edge about 90 ns before a stretched phase 2 ends, while the PH1D switch is off, and that A-B coupling put a 0.85 mV hump on the output there, past the 0.75 mV band, so settle_ns read 916 ns at every corner. A probe run at tt with those four capacitors deleted from the extracted netlist read 96 ns, and the shield followed.
 - What B still couples to A lies in the devices. The switch's A and B contact strips face each other 0.6 um apart across the gate, and Magic's Metal1 sidewall rule gives about 53 aF for each um of device width. That is 0.32 fF over the 6 um of switch_tg, 0.21 fF in switch_refp and 0.11 fF in switch_refn, within 11 aF of each cell's B to A.
-- B's two clocks now differ by 0.02 fF in switch_tg, against 0.23 fF before.
+- B's two clocks differ by 0.02 fF in switch_tg, against 0.23 fF in the first drawing.
+- A's two clocks differ by 0.03 fF in switch_tg. With one shield, between A and B, the A column stood beside PGATE and took 1.73 fF from it against 0.26 fF from NGATE. Where A is a floating top plate, as in the PH2 switch of the integrator, that left 4.9 fC of one sign on both halves at every clock edge. In the settling bench the summing nodes then sat 3.5 to 3.7 mV from VCM at the end of phase 2, and a probe run at tt with A's clock capacitors deleted from the extracted netlist read 0.85 mV. The shield between the clocks and A followed.
 
 ## In the benches
 
@@ -81,19 +88,19 @@ The loopgain, noise and settling benches instantiate the switch cells by name, s
 | crossover_mhz | 17.29 / 14.32 / 20.96 | 17.19 / 14.24 / 20.83 | 17.18 / 14.24 / 20.82 |
 | settle_ns | 95.1 / 124.7 / 72.6 | 95.4 / 125.1 / 72.8 | 95.7 / 125.5 / 73.2 |
 | slew_v_per_us | 46.0 / 32.0 / 65.9 | 45.7 / 31.8 / 65.4 | 45.6 / 31.8 / 65.2 |
-| summing_cm_offset_mv | 0.3 / 0.3 / 0.1 | 0.3 / 0.3 / 0.1 | 3.5 / 3.5 / 3.7 |
+| summing_cm_offset_mv | 0.3 / 0.3 / 0.1 | 0.3 / 0.3 / 0.1 | 0.8 / 0.2 / 1.2 |
 | noise gbw_mhz | 26.45 / 21.21 / 33.13 | 26.33 / 21.14 / 32.96 | 26.27 / 21.09 / 32.89 |
 | noise sampled_rms_uv | 133.6 / 114.7 / 149.3 | 133.6 / 114.8 / 149.3 | 132.9 / 114.2 / 148.4 |
 | noise model_error_db | 1.54 / 1.32 / 1.74 | 1.54 / 1.32 / 1.74 | 1.50 / 1.28 / 1.69 |
 
 - The margins and the loop's crossover moved by 0.1 degree and 0.1 MHz at most. The switch cells' 2 to 4 percent more on-resistance cuts the band of Cs a little, which lowers the sampled noise by 0.5 percent and the noise row's worst ratio by 0.04 dB.
 - settle_ns grew by 0.6 to 0.8 ns, half of it from the bias's wire resistance.
-- The summing nodes' common mode moved from 0.3 to 3.5 mV, against the own row's 100 mV (doc/ota.md, section Settling).
+- The summing nodes' common mode moved from 0.3 mV to 1.2 mV at worst, against the own row's 100 mV. Before the shield between the clocks and A it read 3.5 to 3.7 mV.
 - Every row that these benches feed holds in this release.
 
 ## On-resistance and charge injection
 
-We ran the extracted netlists of this run in ngspice from a deck of our own, which is not one of the benches. The kit's hv models were at each corner's process, supply and temperature, and the clocks were ideal 1 ns edges at the same instant, which turned each switch off and its dummy on. A was a fixed source, and B held an ideal 1 pF. The on-resistance is 1 mV over the current at the operating point. The offset is B's step after the switch opens, with the dummies and with them taken out of the netlist.
+We ran the extracted netlists of the cells with the shield between A and B alone in ngspice, from a deck of our own that is not one of the benches and is not committed. The shield between the clocks and A came after, and it changed no coupling of B by more than 0.03 fF. The kit's hv models were at each corner's process, supply and temperature, and the clocks were ideal 1 ns edges at the same instant, which turned each switch off and its dummy on. A was a fixed source, and B held an ideal 1 pF. The on-resistance is 1 mV over the current at the operating point. The offset is B's step after the switch opens, with the dummies and with them taken out of the netlist.
 
 | cell | A (V) | corner | on-resistance (kOhm) | offset with dummies (mV) | offset without (mV) |
 |---|---|---|---|---|---|
@@ -123,8 +130,7 @@ We ran the extracted netlists of this run in ngspice from a deck of our own, whi
 - switch_refp has no substrate tap, so Magic puts the substrate side of its wiring capacitance, 1.09 fF, on a floating node named untied_substrate. In the integrator the substrate is VSS.
 - The injection figures come from ideal edges at the same instant into an ideal capacitor. The integrator's non-overlapping and delayed phases, its clock drivers and the cap array's bottom plates are not in them.
 - B still couples 0.33 fF to A in switch_tg, above the 0.1 fF we aimed for. It is the devices' own contact strips, and only a narrower or longer switch would cut it.
-- A now couples 0.26 fF to NGATE and 1.73 fF to PGATE in switch_tg, against 0.69 and 1.47 fF before, since the A column stands beside PGATE at the least spacing. The difference grew from 0.78 to 1.47 fF. Where A is a floating top plate, as in the PH2 switch to the summing node, 1.47 fF takes 4.9 fC at a 3.3 V clock edge, alike on both halves. We did not try to balance it.
-- The outer clock column stands 0.74 um from the cell's left edge in switch_tg and switch_refp and 0.21 um in switch_refn. A neighbour's Metal3 has to keep its spacing from it.
+- The outer clock column stands 0.21 um from the cell's left edge in switch_tg and switch_refp and on the edge in switch_refn. A neighbour's Metal3 has to keep its spacing from it.
 - With an even finger count B's landing runs the whole row, so the A column crosses it. The geometry test of crossings lists that case as a known miss.
 - Only the table's single-finger sizes went through the kit's DRC, LVS and extraction. The primitive's own tests also draw two fingers and the least and greatest sizes, without the kit's deck.
 - With an even finger count the primitive puts B on the switch's outer strips, so the dummy still sits beside a B strip, but that case has only the geometry tests behind it.
