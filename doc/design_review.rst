@@ -36,7 +36,7 @@ Findings of the design review
      - major
      - trnoise sized from a low-frequency .noise density counts the switch noise as 4kT Ron instead of the aliased kT/C, which is about 240 times too low at Ron = 1 kOhm.
      - Inject the switch noise as the sampled kT/Cs variance with one sample per clock, and the OTA noise as its sampled variance from .noise over its whole bandwidth, with a 1/f part.
-     - The injected variances and the OTA's sampled variance from a density are built in orchardcells/dsp/noise.py and held against closed-form numbers in tests/test_dsp_noise.py. kT/Cs on each side in each phase gives 4kT/(Cs OSR), half the reference paper's 8kT/(Cs OSR), and doc/model.md records the reading. The noise bench (benches/noise.sp) is built for the OTA. It reads the OTA's sampled variance across Cs over 1 Hz to 10 GHz from .noise and splits off the 1/f part, and the noise_model row holds it and the white, flicker and in-band figures against the model within 1.76 dB (1.50 dB after extraction at tt in this release, doc/ota.md, section Noise). The switches' kT/C is read on copies of each side's Cs with the extracted switch cells in both phases, within 0.64 percent of kT/Cs by hand at every corner, and the switch term joins the noise_model row's worst ratio (doc/ota.md, section Switch noise). The in-band floor of the sndr run is not built yet, pending as ``unbuilt:bench:sndr``.
+     - The injected variances and the OTA's sampled variance from a density are built in orchardcells/dsp/noise.py and held against closed-form numbers in tests/test_dsp_noise.py. kT/Cs on each side in each phase gives 4kT/(Cs OSR), half the reference paper's 8kT/(Cs OSR), and doc/model.md records the reading. The noise bench (benches/noise.sp) is built for the OTA. It reads the OTA's sampled variance across Cs over 1 Hz to 10 GHz from .noise and splits off the 1/f part, and the noise_model row holds it and the white, flicker and in-band figures against the model within 1.76 dB (1.50 dB after extraction at tt in this release, doc/ota.md, section Noise). The switches' kT/C is read on copies of each side's Cs with the extracted switch cells in both phases, within 0.70 percent of kT/Cs in closed form at every corner, and the switch term joins the noise_model row's worst ratio (doc/ota.md, section Switch noise). The in-band floor of the sndr run is not built yet, pending as ``unbuilt:bench:sndr``.
    * - R5
      - major
      - The corner PSRR row could not fail. A symmetric netlist without mismatch has no differential supply response, so the figure was a clamp or extraction residue. A supply stimulus that misses the cell also read 200 dB.
