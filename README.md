@@ -48,13 +48,13 @@ The locked limits file signoff/first_integrator.limits.toml is a copy of the spe
 
 ## CI
 
-`.ci/run` checks the tools, makes the venv and runs `make test`, printing the wall time of each step. We ran it for this release's content (the bias block extracted with wire resistance, the OTA, the three switch cells and the cap array, eight benches with the switches' kT/C in the noise bench, 60 psrr mismatch runs, eight faults, the guard-ring check, the model report and 1,496 unit tests with 5 listed misses) on clean clones with an empty HOME: 8947d4a pinned to two cores, and 42f9b35, which differs from it in documents, comments, one row's description and the model report's built-OTA figures, pinned to the other six while the first still ran. Both ended green with SIGNOFF OPEN.
+`.ci/run` checks the tools, makes the venv and runs `make test`, printing the wall time of each step. We ran it for this release's content (the bias block extracted with wire resistance, the OTA, the three switch cells and the cap array, eight benches with the switches' kT/C in the noise bench, 60 psrr mismatch runs, eight faults, the guard-ring check, the model report and 1,506 unit tests with 5 listed misses) on two clean clones of d839b9e with an empty HOME at the same time, one pinned to two cores and one to the other six. Both ended green with SIGNOFF OPEN.
 
-| machine | commit | venv | make test | whole |
-|---|---|---|---|---|
-| `taskset -c 2-7` | 42f9b35 | 38 s | 852 s | 890 s |
-| `taskset -c 0,1` | 8947d4a | 46 s | 1,503 s | 1,549 s |
+| machine | venv | make test | whole |
+|---|---|---|---|
+| `taskset -c 2-7` | 53 s | 877 s | 930 s |
+| `taskset -c 0,1` | 52 s | 1,504 s | 1,556 s |
 
-Of the 1,503 s on two cores, the unit tests took 220 s, the benches at the three corners 767 s and the faults of signoff 481 s. The settling bench's runs at tt, slow and fast took 156, 138 and 208 s, two at a time on the two cores, and the start-up bench's 125, 111 and 92 s on the bias's rc extraction. The previous release recorded 1,028 s whole on two cores, with 498 s of benches and 226 s of faults.
+Of the 1,504 s on two cores, the unit tests took 233 s, the benches at the three corners 765 s and the faults of signoff 472 s. The settling bench's runs at tt, slow and fast took 165, 152 and 205 s, two at a time on the two cores, and the start-up bench's 104, 96 and 105 s on the bias's rc extraction. The previous release recorded 1,028 s whole on two cores, with 498 s of benches and 226 s of faults. An earlier run on 8947d4a, with one shield in the switch cells, took 1,549 s on two cores, and one on 42f9b35 took 890 s on six.
 
 An earlier pair on 37aa77a, the same design with Newton's first iteration before the settling deck's pseudo-transient, passed on two cores (1,010 s) and failed on six, where the tail fault's circuit found no operating point at tt and signoff counted no catch (doc/ota.md, section The tail fault).
