@@ -233,8 +233,8 @@ On-resistance of each extracted switch cell at its node's level, with the schema
 | switch_tg at REFN | 1.01 | 0.93 | 1.04 | 0.97 |
 | switch_tg at VCM | 1.39 | 1.76 | 1.25 | 1.36 |
 
-- Every path's low-frequency density reads 0.9 to 1.2 percent above 4kT times the sum of its replicas, so the kit's model gives an on hv switch its thermal noise to that margin at all three corners. We kept the transistor cells and need no resistor stand-in.
-- The extracted cells read 2 to 4 percent above the schematic replicas at tt, from the wire resistance of their Metal2 and Metal3 taps.
+- Every path's low-frequency density reads 0.5 to 1.2 percent above 4kT times the sum of its replicas, so the kit's model gives an on hv switch its thermal noise to that margin at all three corners. We kept the transistor cells and need no resistor stand-in.
+- The extracted cells read 1.7 to 4.2 percent above the schematic replicas at tt. We take that for the wire resistance of their taps and did not check it.
 - The input switch is read at VCM alone. kT/Cs does not depend on Ron, and the resistor cases of the tests (500 Ohm and 20 kOhm) read within 1 percent, so the swing's higher Ron at 0.85 V and 2.45 V changes the corner, not the integral.
 
 ## Noise gain to the input
