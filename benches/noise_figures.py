@@ -176,15 +176,14 @@ def network_cs(corner: str) -> float:
     """Cs in F in closed form: the network's cap_cmim units from the kit's area and edge terms, the area term at the corner."""
     integrator = sizing.load("modulator")["integrator"]
     side = network.square_side(integrator["unit_cap_ff"])
-    unit_ff = network.AREA_FF_PER_UM2 * point.corner_factors(corner).cap * side ** 2 + network.EDGE_FF_PER_UM * 4 * side
-    return integrator["cs_units"] * unit_ff * 1e-15
+    return integrator["cs_units"] * network.unit_ff(side, side, point.corner_factors(corner).cap) * 1e-15
 
 
 def switch_figures(folder: Path, temperature: float, corner: str) -> dict:
-    """kT/Cs of each side's switch networks against the hand figure, and the switches' in-band term against the model's."""
+    """kT/Cs of each side's switch networks against the closed form, and the switches' in-band term against the model's."""
     ohms = replica_ohms(folder)
-    hand = BOLTZMANN * temperature / network_cs(corner)
-    values = {"switch_kt_c_uv": math.sqrt(hand) * 1e6}
+    closed_form = noise.switch_variance(network_cs(corner), temperature)
+    values = {"switch_kt_c_uv": math.sqrt(closed_form) * 1e6}
     variances, errors, resistance_errors = [], [], []
     for name, path in NETWORKS.items():
         data = read_columns(folder / f"{name}.txt", 2)
@@ -199,7 +198,7 @@ def switch_figures(folder: Path, temperature: float, corner: str) -> dict:
         values[f"switch_{name}_noise_ohm"] = noise_ohms
         values[f"switch_{name}_path_ohm"] = path_ohms
         variances.append(variance)
-        errors.append(abs(variance / hand - 1) * 100)
+        errors.append(abs(variance / closed_form - 1) * 100)
         resistance_errors.append(abs(noise_ohms / path_ohms - 1) * 100)
     values["switch_kt_c_error_pct"] = max(errors)
     values["switch_resistance_error_pct"] = max(resistance_errors)
@@ -212,8 +211,7 @@ def built_ota() -> tuple[float, float]:
     """The Miller capacitor in F and the pair's area per device in um2, from the OTA's sizing table."""
     table = sizing.load("ota")
     caps, pair = table["capacitors"], table["pair"]
-    unit_ff = (network.AREA_FF_PER_UM2 * caps["unit_w"] * caps["unit_l"]
-               + network.EDGE_FF_PER_UM * 2 * (caps["unit_w"] + caps["unit_l"]))
+    unit_ff = network.unit_ff(caps["unit_w"], caps["unit_l"])
     return caps["miller_units"] * unit_ff * 1e-15, pair["w"] * pair["l"] * pair["units"]
 
 

@@ -7,17 +7,7 @@ from orchardcells import sizing
 from orchardcells.layout import kit
 from orchardcells.layout.block import label_ports
 from orchardcells.layout.switches import switch
-
-PORTS = {
-    "switch_tg": ["A", "B", "NGATE", "PGATE", "VDD", "VSS"],
-    "switch_refp": ["A", "B", "GATE", "GATE_BAR", "VDD"],
-    "switch_refn": ["A", "B", "GATE", "GATE_BAR", "VSS"],
-}
-# A DAC cell names its device's gate GATE and its dummy's GATE_BAR
-RENAMED = {
-    "switch_refp": {"PGATE": "GATE", "NGATE": "GATE_BAR"},
-    "switch_refn": {"NGATE": "GATE", "PGATE": "GATE_BAR"},
-}
+from orchardcells.schematic.switches import PORTS, RENAMED
 
 
 def build(name: str, table: dict | None = None) -> db.Layout:

@@ -207,6 +207,44 @@ def slot_table(groups: dict[str, int], cells: dict[tuple[int, int], str], rows: 
     return table
 
 
+# GRID
+@dataclass(frozen=True)
+class Grid:
+    """The array's units around its centre, with the right half mirrored, and the cell they are drawn in."""
+    cell: db.Cell
+    groups: dict[str, int]
+    cells: dict[tuple[int, int], str]
+    dummy_ring: int
+    total_rows: int
+    total_columns: int
+    pitch_x: int
+    pitch_y: int
+    w: int
+    l: int
+
+    def mirror_net(self, net: str) -> str:
+        plate, group = net.split("_", 1)
+        return f"{plate}_{partner(group, self.groups)}"
+
+    def right_half(self, col: int) -> bool:
+        return 2 * col > self.total_columns - 1
+
+    def frame(self, row: int, col: int) -> db.Trans:
+        """The unit's frame in the array, whose centre is the origin; the right half is mirrored."""
+        x = (2 * col - self.total_columns + 1) * self.pitch_x // 2
+        y = (self.total_rows - 1 - 2 * row) * self.pitch_y // 2
+        if self.right_half(col):
+            return db.Trans(db.Trans.M90, x + self.w // 2, y - self.l // 2)
+        return db.Trans(x - self.w // 2, y - self.l // 2)
+
+    def group_at(self, row: int, col: int) -> str | None:
+        return self.cells.get((row - self.dummy_ring, col - self.dummy_ring))
+
+    def draw(self, layer: str, box: db.Box) -> db.Box:
+        self.cell.shapes(kit.layer(self.cell.layout(), layer)).insert(box)
+        return box
+
+
 # UNIT GEOMETRY
 def up(value: int) -> int:
     """Round up to an even number of grid steps, so that halves stay on the grid."""
@@ -357,27 +395,8 @@ def capacitor_array(layout: db.Layout, unit_w: float, unit_l: float, groups: dic
     total_rows, total_columns = rows + 2 * dummy_ring, columns + 2 * dummy_ring
     cell = layout.create_cell(unique_name(layout, name or "capacitor_array"))
 
-    def mirror_net(net: str) -> str:
-        plate, group = net.split("_", 1)
-        return f"{plate}_{partner(group, groups)}"
-
-    def right_half(col: int) -> bool:
-        return 2 * col > total_columns - 1
-
-    def frame(row: int, col: int) -> db.Trans:
-        """The unit's frame in the array, whose centre is the origin; the right half is mirrored."""
-        x = (2 * col - total_columns + 1) * unit.pitch_x // 2
-        y = (total_rows - 1 - 2 * row) * unit.pitch_y // 2
-        if right_half(col):
-            return db.Trans(db.Trans.M90, x + w // 2, y - l // 2)
-        return db.Trans(x - w // 2, y - l // 2)
-
-    def group_at(row: int, col: int) -> str | None:
-        return cells.get((row - dummy_ring, col - dummy_ring))
-
-    def draw(layer: str, box: db.Box) -> db.Box:
-        cell.shapes(kit.layer(layout, layer)).insert(box)
-        return box
+    grid = Grid(cell, groups, cells, dummy_ring, total_rows, total_columns, unit.pitch_x, unit.pitch_y, w, l)
+    mirror_net, right_half, frame, group_at, draw = grid.mirror_net, grid.right_half, grid.frame, grid.group_at, grid.draw
 
     # UNITS AND STUBS
     top_root = unit.top.bottom + unit.inset(unit.top)
@@ -647,26 +666,8 @@ def under_plate_array(layout: db.Layout, w: int, l: int, groups: dict[str, int],
     total_rows, total_columns = rows + 2 * dummy_ring, columns + 2 * dummy_ring
     cell = layout.create_cell(unique_name(layout, name or "capacitor_array"))
 
-    def mirror_net(net: str) -> str:
-        plate, group = net.split("_", 1)
-        return f"{plate}_{partner(group, groups)}"
-
-    def right_half(col: int) -> bool:
-        return 2 * col > total_columns - 1
-
-    def frame(row: int, col: int) -> db.Trans:
-        x = (2 * col - total_columns + 1) * unit.pitch_x // 2
-        y = (total_rows - 1 - 2 * row) * unit.pitch_y // 2
-        if right_half(col):
-            return db.Trans(db.Trans.M90, x + w // 2, y - l // 2)
-        return db.Trans(x - w // 2, y - l // 2)
-
-    def group_at(row: int, col: int) -> str | None:
-        return cells.get((row - dummy_ring, col - dummy_ring))
-
-    def draw(layer: str, box: db.Box) -> db.Box:
-        cell.shapes(kit.layer(layout, layer)).insert(box)
-        return box
+    grid = Grid(cell, groups, cells, dummy_ring, total_rows, total_columns, unit.pitch_x, unit.pitch_y, w, l)
+    mirror_net, right_half, frame, group_at, draw = grid.mirror_net, grid.right_half, grid.frame, grid.group_at, grid.draw
 
     # UNITS AND LANDINGS
     inset = min(up(rule("TM1_a")), unit.top.height())

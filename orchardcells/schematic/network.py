@@ -31,6 +31,11 @@ def square_side(capacitance_ff: float) -> float:
     return round(round(side / GRID_UM) * GRID_UM, 2)
 
 
+def unit_ff(w_um: float, l_um: float, area_factor: float = 1.0) -> float:
+    """Capacitance in fF of one cap_cmim of w x l um, its area term scaled by a corner's factor."""
+    return AREA_FF_PER_UM2 * area_factor * w_um * l_um + EDGE_FF_PER_UM * 2 * (w_um + l_um)
+
+
 def capacitor(name: str, side_um: float, units: int = 1) -> h.Module:
     module = h.Module(name=name)
     plus, minus = module.add(h.Port(name="PLUS")), module.add(h.Port(name="MINUS"))
