@@ -48,13 +48,13 @@ The locked limits file signoff/first_integrator.limits.toml is a copy of the spe
 
 ## CI
 
-`.ci/run` checks the tools, makes the venv and runs `make test`, printing the wall time of each step. We ran it for this release's content (the bias block extracted with wire resistance, the OTA, the three switch cells and the cap array, eight benches with the switches' kT/C in the noise bench, 60 psrr mismatch runs, eight faults, the guard-ring check, the model report and 1,506 unit tests with 5 listed misses) on two clean clones of d839b9e with an empty HOME at the same time, one pinned to two cores and one to the other six. Both ended green with SIGNOFF OPEN.
+`.ci/run` checks the tools, makes the venv and runs `make test`, printing the wall time of each step. We ran it for this release's content (the bias block extracted with wire resistance, the OTA, the three switch cells and the cap array, eight benches with the switches' kT/C in the noise bench, 60 psrr mismatch runs, eight faults, the guard-ring check, the model report and 1,506 unit tests with 5 listed misses) on two clean clones of 5edc8eb with an empty HOME at the same time, one pinned to two cores and one to the other six. Both ended green with SIGNOFF OPEN, and in both the faults check caught all eight faults.
 
 | machine | venv | make test | whole |
 |---|---|---|---|
-| `taskset -c 2-7` | 53 s | 877 s | 930 s |
-| `taskset -c 0,1` | 52 s | 1,504 s | 1,556 s |
+| `taskset -c 2-7` | 53 s | 1,019 s | 1,072 s |
+| `taskset -c 0,1` | 50 s | 1,679 s | 1,729 s |
 
-Of the 1,504 s on two cores, the unit tests took 233 s, the benches at the three corners 765 s and the faults of signoff 472 s. The settling bench's runs at tt, slow and fast took 165, 152 and 205 s, two at a time on the two cores, and the start-up bench's 104, 96 and 105 s on the bias's rc extraction. The previous release recorded 1,028 s whole on two cores, with 498 s of benches and 226 s of faults. An earlier run on 8947d4a, with one shield in the switch cells, took 1,549 s on two cores, and one on 42f9b35 took 890 s on six.
+Of the 1,679 s on two cores, the unit tests took 215 s, the benches at the three corners 920 s and the faults of signoff 497 s. By the times of their files, the settling bench's runs at tt, slow and fast took about 203, 213 and 252 s, two at a time on the two cores, and the start-up bench's about 126, 130 and 122 s. An earlier pair on d839b9e, the same design before the post scripts were shared, had taken 1,556 s on two cores and 930 s on six, with 765 s of benches and 472 s of faults. We did not find why this pair ran 11 and 15 percent longer. The previous release recorded 1,028 s whole on two cores, with 498 s of benches and 226 s of faults.
 
 An earlier pair on 37aa77a, the same design with Newton's first iteration before the settling deck's pseudo-transient, passed on two cores (1,010 s) and failed on six, where the tail fault's circuit found no operating point at tt and signoff counted no catch (doc/ota.md, section The tail fault).

@@ -85,11 +85,12 @@ Magic's resistance extraction runs on this cell, though it has no MOS, so it kee
 
 ## Fault
 
-tests/faults/sampling_cap_shorted.patch makes the generator join the first cs_p unit's top-plate landing to its own bottom plate in Metal5. We applied it in a copy of the project, ran `make gds` and `signoff run signoff/first_integrator.toml --only lvs`, which failed with "the ports T_CS_P and B_CS_P are shorted". We did not run signoff's faults check, which plants every fault and runs its benches.
+tests/faults/sampling_cap_shorted.patch makes the generator join the first cs_p unit's top-plate landing to its own bottom plate in Metal5. signoff's faults check applies it to a copy, runs `make gds` and then sign-off on the copy. In the CI runs that the README records, lvs failed there on cap_array with "the ports T_CS_P and B_CS_P are shorted", and the faults check counted the fault as caught.
 
 ## Weaknesses
 
 - The P and N figures are those of the cell alone. What lies around the array in the integrator is not in them.
+- No bench runs on the extracted cap_array yet. The benches' network draws its own cap_cmim units, so its wiring capacitance and resistance reach no bench figure, and signoff notes cap_array as a cell that no bench measured.
 - The extraction adds the fringe of each unit's TopMetal1 edge to its own plate to the T to B couplings. We did not check whether the cmim model's perimeter term already counts it.
 - A bottom-plate track under another group's plate couples the two driven nets, 39.5 fF from B_CS_P to B_CI_P, which loads the input switches and the OTA output.
 - A top-plate track in a gap lies beside the plates of the row below, which are the other side's. T_CI_P couples 8.3 fF to B_CI_N that way.
