@@ -9,12 +9,7 @@ from orchardcells.layout import kit
 from orchardcells.schematic import cap_array as schematic
 
 
-@pytest.fixture(autouse=True)
-def pdk():
-    try:
-        kit.kit_root()
-    except kit.KitMissing as missing:
-        pytest.fail(f"the layout tests need the kit under $PDK_ROOT: {missing}")
+pytestmark = pytest.mark.usefixtures("pdk")
 
 
 @lru_cache(maxsize=None)

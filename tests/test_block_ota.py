@@ -12,12 +12,7 @@ LABELS = ota.PORTS + ota.PROBES
 PLATES = ["Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
 
 
-@pytest.fixture(autouse=True)
-def pdk():
-    try:
-        kit.kit_root()
-    except kit.KitMissing as missing:
-        pytest.fail(f"the layout tests need the kit under $PDK_ROOT: {missing}")
+pytestmark = pytest.mark.usefixtures("pdk")
 
 
 def fewer_miller_units() -> dict:

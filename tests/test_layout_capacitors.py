@@ -9,17 +9,7 @@ from orchardcells.layout.block import label_ports
 from orchardcells.layout.capacitors import CapacitorArray, capacitor_array, grid_shape, place_halves
 
 
-@pytest.fixture(autouse=True)
-def pdk():
-    try:
-        kit.kit_root()
-    except kit.KitMissing as missing:
-        pytest.fail(f"the layout tests need the kit under $PDK_ROOT: {missing}")
-
-
-@pytest.fixture
-def layout():
-    return kit.new_layout()
+pytestmark = pytest.mark.usefixtures("pdk")
 
 
 OTA = {"miller_p": 8, "miller_n": 8, "shunt_p": 1, "shunt_n": 1}

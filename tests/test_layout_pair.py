@@ -7,17 +7,7 @@ from orchardcells.layout.pair import common_centroid_pair, lower_order
 from orchardcells.layout.vias import GRID
 
 
-@pytest.fixture(autouse=True)
-def pdk():
-    try:
-        kit.kit_root()
-    except kit.KitMissing as missing:
-        pytest.fail(f"the layout tests need the kit under $PDK_ROOT: {missing}")
-
-
-@pytest.fixture
-def layout():
-    return kit.new_layout()
+pytestmark = pytest.mark.usefixtures("pdk")
 
 
 CASES = {

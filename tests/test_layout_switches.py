@@ -6,17 +6,7 @@ from orchardcells.layout.block import Block
 from orchardcells.layout.rows import m2_space
 
 
-@pytest.fixture(autouse=True)
-def pdk():
-    try:
-        kit.kit_root()
-    except kit.KitMissing as missing:
-        pytest.fail(f"the layout tests need the kit under $PDK_ROOT: {missing}")
-
-
-@pytest.fixture
-def layout():
-    return kit.new_layout()
+pytestmark = pytest.mark.usefixtures("pdk")
 
 
 # The transmission gate in both orders of its halves' heights, and each single device

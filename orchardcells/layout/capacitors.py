@@ -244,6 +244,19 @@ class Grid:
         self.cell.shapes(kit.layer(self.cell.layout(), layer)).insert(box)
         return box
 
+    def collectors(self, net: str, left_nets: list[str], distance: Callable[[int], int]) -> list[int]:
+        """x of a net's collectors, on the left where it has tracks and on the right where its mirror net has.
+        distance gives a collector's distance from the centre line by its index in left_nets."""
+        found = []
+        if net in left_nets:
+            found.append(-distance(left_nets.index(net)))
+        if self.mirror_net(net) in left_nets:
+            found.append(distance(left_nets.index(self.mirror_net(net))))
+        return found
+
+    def junction(self, x: int, half: int, band: tuple[int, int]) -> None:
+        draw_via_stack(self.cell, "Metal3", "Metal4", db.Box(x - half, band[0], x + half, band[1]))
+
 
 # UNIT GEOMETRY
 def up(value: int) -> int:
@@ -282,6 +295,22 @@ class Unit:
         return min(up(rule("TM1_a")), box.height())
 
 
+def column_pitch(w: int, plate: db.Box, top: db.Box, lane: tuple[int, int]) -> int:
+    """The unit's column pitch, from each layer's extent in both orientations, since the right half is mirrored."""
+    def hull(left, right):
+        return min(left, w - right), max(right, w - left)
+
+    metal5 = hull(plate.left, plate.right)
+    metal5_wide = min(plate.width(), plate.height()) > kit.um(kit.rules()["Mn_f_w"])
+    topmetal = hull(min(top.left, lane[0]), max(top.right, lane[1]))
+    return up(max(
+        metal5[1] - metal5[0] + (rule("Mn_f") if metal5_wide else rule("Mn_e")),
+        topmetal[1] - topmetal[0] + rule("TM1_b"),
+        w + rule("Mim_b"),
+        topmetal[1] + rule("Mim_e"),
+    ))
+
+
 def unit_geometry(layout: db.Layout, w: int, l: int, slots: int) -> Unit:
     cell = kit.pcell(layout, "cmim", w=f"{w * kit.DBU:g}u", l=f"{l * kit.DBU:g}u")
     plate = db.Region(cell.begin_shapes_rec(kit.layer(layout, "Metal5"))).bbox()
@@ -294,19 +323,7 @@ def unit_geometry(layout: db.Layout, w: int, l: int, slots: int) -> Unit:
     if bottom_lane[1] > plate.right:
         plate = db.Box(plate.left, plate.bottom, bottom_lane[1], plate.top)
 
-    # column pitch, from each layer's extent in both orientations
-    def hull(left, right):
-        return min(left, w - right), max(right, w - left)
-
-    metal5 = hull(plate.left, plate.right)
-    metal5_wide = min(plate.width(), plate.height()) > kit.um(kit.rules()["Mn_f_w"])
-    topmetal = hull(min(top.left, top_lane[0]), max(top.right, top_lane[1]))
-    pitch_x = up(max(
-        metal5[1] - metal5[0] + (rule("Mn_f") if metal5_wide else metal5_space),
-        topmetal[1] - topmetal[0] + rule("TM1_b"),
-        w + rule("Mim_b"),
-        topmetal[1] + rule("Mim_e"),
-    ))
+    pitch_x = column_pitch(w, plate, top, top_lane)
 
     # channel below each row: landings from the plate down, then clearance to the row below
     landing = rule("TV1_a") + 2 * rule("TV1_d")
@@ -443,34 +460,22 @@ def capacitor_array(layout: db.Layout, unit_w: float, unit_l: float, groups: dic
     left_nets = [net for net in nets if any(net in row for row in slots)]
     half = kit.um(COLLECTOR) // 2
 
-    def collector_x(index: int, side: int) -> int:
-        return side * (-core.left + kit.um(MARGIN) + half + index * kit.um(COLLECTOR + COLLECTOR_SPACE))
-
-    def collectors(net: str) -> list[int]:
-        """Collectors of a net: on the left where it has tracks, on the right where its mirror net has."""
-        found = []
-        if net in left_nets:
-            found.append(collector_x(left_nets.index(net), -1))
-        if mirror_net(net) in left_nets:
-            found.append(collector_x(left_nets.index(mirror_net(net)), 1))
-        return found
-
-    def junction(x: int, band: tuple[int, int]) -> None:
-        draw_via_stack(cell, "Metal3", "Metal4", db.Box(x - half, band[0], x + half, band[1]))
+    def distance(index: int) -> int:
+        return -core.left + kit.um(MARGIN) + half + index * kit.um(COLLECTOR + COLLECTOR_SPACE)
 
     axis = kit.um(AXIS_GAP) // 2
     for row, row_slots in enumerate(slots):
         base = frame(row + dummy_ring, 0).disp.y
         for slot, net in enumerate(row_slots):
             band = (base + unit.band(slot)[0], base + unit.band(slot)[1])
-            left = collector_x(left_nets.index(net), -1)
+            left = -distance(left_nets.index(net))
             if mirror_net(net) == net:
                 draw("Metal4", db.Box(left - half, band[0], -left + half, band[1]))
             else:
                 draw("Metal4", db.Box(left - half, band[0], -axis, band[1]))
                 draw("Metal4", db.Box(axis, band[0], -left + half, band[1]))
-            junction(left, band)
-            junction(-left, band)
+            grid.junction(left, half, band)
+            grid.junction(-left, half, band)
 
     # BUSES
     reach = max(core.top, -core.bottom)
@@ -481,20 +486,19 @@ def capacitor_array(layout: db.Layout, unit_w: float, unit_l: float, groups: dic
             if side == 1 and own == net:
                 continue
             band = (side * centre - kit.um(BUS) // 2, side * centre + kit.um(BUS) // 2)
-            xs = collectors(own)
+            xs = grid.collectors(own, left_nets, distance)
             ends = [x - half for x in xs] + [x + half for x in xs] + ([0] if len(xs) == 1 else [])
             ports[own] = Port("Metal4", draw("Metal4", db.Box(min(ends), band[0], max(ends), band[1])))
             # Run every collector over the whole array height, so that each has one length
             span = (band[0], reach) if side == -1 else (-reach, band[1])
             for x in xs:
                 draw("Metal3", db.Box(x - half, span[0], x + half, span[1]))
-                junction(x, band)
+                grid.junction(x, half, band)
 
     order = [f"T_{group}" for group in groups] + [f"B_{group}" for group in groups] + ["DUMMY"]
     ports["DUMMY"] = Port("Metal5", plates[total_rows - 1, 0])
     block = finish(cell, ports)
     return CapacitorArray(block.cell, {port: block.ports[port] for port in order}, order)
-
 
 
 # WIRING UNDER THE PLATES
@@ -591,18 +595,7 @@ def plate_unit_geometry(layout: db.Layout, w: int, l: int, top_slots: int, botto
     share = l // bottom_slots
     bottom_tracks = even_spread(share // 2, l - share // 2, bottom_slots)
 
-    def hull(left, right):
-        return min(left, w - right), max(right, w - left)
-
-    metal5 = hull(plate.left, plate.right)
-    metal5_wide = min(plate.width(), plate.height()) > kit.um(kit.rules()["Mn_f_w"])
-    topmetal = hull(min(top.left, lane[0]), max(top.right, lane[1]))
-    pitch_x = up(max(
-        metal5[1] - metal5[0] + (rule("Mn_f") if metal5_wide else metal5_space),
-        topmetal[1] - topmetal[0] + rule("TM1_b"),
-        w + rule("Mim_b"),
-        topmetal[1] + rule("Mim_e"),
-    ))
+    pitch_x = column_pitch(w, plate, top, lane)
     pitch_y = up(plate.height() + gap)
     return PlateUnit(cell, plate, top, mim, lane, island, top_via, top_via[0] - top_enclose, top_tracks,
                      bottom_tracks, track, pitch, pitch_x, pitch_y)
@@ -628,9 +621,8 @@ def under_plate_array(layout: db.Layout, w: int, l: int, groups: dict[str, int],
     The Metal3 collectors spread under the outer dummy columns, and the Metal4 buses lie below and above the
     ring as in capacitor_array, with the same port table and mirror and turn symmetry. The top-plate buses
     lie together in the middle, each beside its own group's bottom-plate bus, and all stand BUS_SPACE_UNDER
-    apart. The dummies join
-    their neighbours in the ring through a Metal5 and a TopMetal1 strap across each gap, with a TopVia1 in
-    it between the MIMs, which ties every dummy's plates to DUMMY.
+    apart. The dummies join their neighbours in the ring through a Metal5 and a TopMetal1 strap across each
+    gap, with a TopVia1 in it between the MIMs, which ties every dummy's plates to DUMMY.
 
     Under a unit's bottom plate run the bottom-plate tracks of its row's other groups, which couple to that
     plate's driven net only, since the Metal5 plate shields its top plate. The top-plate tracks run in the
@@ -725,19 +717,8 @@ def under_plate_array(layout: db.Layout, w: int, l: int, groups: dict[str, int],
     if len(left_nets) > 1 and spots[1] - spots[0] < unit.pitch:
         raise ValueError(f"{len(left_nets)} collectors do not fit under a {w * kit.DBU:g} um dummy")
 
-    def collector_x(index: int, side: int) -> int:
-        return -side * spots[index]
-
-    def collectors(net: str) -> list[int]:
-        found = []
-        if net in left_nets:
-            found.append(collector_x(left_nets.index(net), -1))
-        if mirror_net(net) in left_nets:
-            found.append(collector_x(left_nets.index(mirror_net(net)), 1))
-        return found
-
-    def junction(x: int, band: tuple[int, int]) -> None:
-        draw_via_stack(cell, "Metal3", "Metal4", db.Box(x - half, band[0], x + half, band[1]))
+    def distance(index: int) -> int:
+        return -spots[index]
 
     axis = kit.um(AXIS_GAP) // 2
     for row, row_slots in enumerate(slots):
@@ -746,11 +727,11 @@ def under_plate_array(layout: db.Layout, w: int, l: int, groups: dict[str, int],
         tracks = list(zip(top_slots, unit.top_tracks)) + list(zip(bottom_slots, unit.bottom_tracks))
         for net, y in tracks:
             band = unit.band(base + y)
-            left = collector_x(left_nets.index(net), -1)
+            left = -distance(left_nets.index(net))
             draw("Metal4", db.Box(left - half, band[0], -axis, band[1]))
             draw("Metal4", db.Box(axis, band[0], -left + half, band[1]))
-            junction(left, band)
-            junction(-left, band)
+            grid.junction(left, half, band)
+            grid.junction(-left, half, band)
 
     # BUSES
     reach = max(core.top, -core.bottom)
@@ -759,13 +740,13 @@ def under_plate_array(layout: db.Layout, w: int, l: int, groups: dict[str, int],
         centre = reach + kit.um(BUS_MARGIN) + half + index * bus_pitch
         for own, side in ((net, -1), (mirror_net(net), 1)):
             band = (side * centre - half, side * centre + half)
-            xs = collectors(own)
+            xs = grid.collectors(own, left_nets, distance)
             ends = [x - half for x in xs] + [x + half for x in xs]
             ports[own] = Port("Metal4", draw("Metal4", db.Box(min(ends), band[0], max(ends), band[1])))
             span = (band[0], reach) if side == -1 else (-reach, band[1])
             for x in xs:
                 draw("Metal3", db.Box(x - half, span[0], x + half, span[1]))
-                junction(x, band)
+                grid.junction(x, half, band)
 
     order = [f"T_{group}" for group in groups] + [f"B_{group}" for group in groups] + ["DUMMY"]
     ports["DUMMY"] = Port("Metal5", placed[total_rows - 1, 0][0])
