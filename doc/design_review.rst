@@ -106,7 +106,7 @@ Cases 1 and 4 are handled in this release, case 4 for the settling bench alone. 
      - not built yet, pending as ``unbuilt:bench:sndr``
    * - 3
      - The polarity of D is not defined, so the cell and the latch of the sndr bench can disagree on the sign of the feedback.
-     - D high connects the INP half of Cs to REFP and the INN half to REFN, so Vdac = +1.5 V. The sndr latch sets D high for a positive second-integrator output.
+     - D high connects the half of Cs that samples INP to REFP and the half that samples INN to REFN, so Vdac = +1.5 V and the state changes by a1 (Vin - Vdac). The sndr latch sets D high for a positive second-integrator output.
      - not built yet, pending as ``unbuilt:cell:first_integrator`` (D polarity) and ``unbuilt:bench:sndr`` (latch)
    * - 4
      - The settling and SNDR benches leave out the next-stage load. The OTA sees about 1.1 pF instead of 1.6 pF and its second pole sits near 40 MHz instead of 29 MHz, so the benches see a faster amplifier than the modulator has.

@@ -1,6 +1,6 @@
 # Bias block
 
-`bias` is a cascoded beta multiplier with an rppd core resistor. The core current goes as 1/R, so the gm of the OTA devices it feeds tracks 1/R over process. It runs from VDD alone and hands out reference currents and cascode gate voltages to the OTA. Sizes live in orchardcells/sizing/bias.toml, which the Hdl21 generator (orchardcells/schematic/bias.py) and the klayout.db generator (orchardcells/blocks/bias.py) both read.
+`bias` is a cascoded beta multiplier with an rppd core resistor. Where the start-up has let go, the core current goes as 1/R, so the gm of the OTA devices it feeds tracks 1/R over process. Section Circuit says where it has not. It runs from VDD alone and hands out reference currents and cascode gate voltages to the OTA. Sizes live in orchardcells/sizing/bias.toml, which the Hdl21 generator (orchardcells/schematic/bias.py) and the klayout.db generator (orchardcells/blocks/bias.py) both read.
 
 ## Circuit
 
@@ -9,6 +9,7 @@
 - All mirror and cascode devices come in units of 2.5 uA at typical (PMOS 4/2 with 4/1 cascodes, NMOS 2/2 with 2/1 cascodes, each in two fingers). Each row is one interdigitated primitive with a dummy at each end and its own guard ring.
 - The cascode gates come from a separate branch. One PMOS unit feeds a narrow NMOS diode (0.5/8), which sets VCN. A second NMOS of the same size, gated by VCN, draws the same current from a narrow PMOS diode (1/4), which sets VCP. In the schematic operating point at the slow corner the narrow diodes hold the NMOS mirror drains near 0.5 V and the PMOS mirror drains about 0.35 V below VDD.
 - The start-up has a weak PMOS pull-up (0.3/10, gate on VSS) on node SU and a sense NMOS gated by NG that pulls SU down once the core conducts. While SU is high, two NMOS injectors pull PG and VCP low. The PMOS mirrors then push current into the NMOS diode and the cascodes conduct. Pulling VCP as well as PG is needed, because in the zero-current state VCN waits for PG and VCP waits for VCN.
+- At -40 C toward the top of the supply range the sense NMOS does not hold SU low. NG sits close to that device's threshold there, and the pull-up's current grows with VDD. The injectors then stay partly on and pull on PG and VCP, so the core current and the reference currents rise with the supply.
 - The distribution is a set of cascoded output units of the same PMOS and NMOS rows, so each output is a ratio of the core current fixed by unit counts.
 
 ## Ports
@@ -42,7 +43,7 @@ The bias cell is extracted with wire resistance as well as capacitance (`parasit
 | worst output against its ratio (percent) | 0.46 | 0.41 | 0.52 | 0.16 / 0.14 / 0.59 |
 | supply current with the sourced outputs (uA) | 29.1 | 21.5 | 39.2 | 29.2 / 21.6 / 39.4 |
 | VCN, VCP (V) | 1.51, 1.83 | 1.42, 1.62 | 1.66, 2.02 | as rc within 4 mV |
-| supply headroom (V) | 1.94 | 1.62 | 2.01 | 1.93 / 1.61 / 1.98 |
+| supply headroom below the corner's supply (V) | 1.94 | 1.62 | 2.01 | 1.93 / 1.61 / 1.98 |
 | ITAIL compliance above 1.0 V (V) | 2.01 | 1.78 | 2.24 | 2.01 / 1.78 / 2.24 |
 | IPLOAD compliance below VDD - 1.1 V (V) | 1.63 | 1.43 | 1.81 | 1.63 / 1.43 / 1.81 |
 | start after the 1 us ramp passes 90 percent (us) | 0.14 | 0.15 | 0.14 | 0.14 / 0.15 / 0.13 |
@@ -52,7 +53,8 @@ The bias cell is extracted with wire resistance as well as capacitance (`parasit
 - The wire resistance drops the sources of the mirror outputs against the core's, so the outputs read 0.4 to 0.6 percent below their ratio of the core current at every corner, against the row's 3 percent. The core current moves by 0.2 percent at most.
 - The rc netlist holds about 1,000 more resistors. Each of the six runs above took, from extraction to the printed figures, 79 to 85 s for startup and 7 to 8 s for bias_op, against 50 to 56 s and 3.6 to 3.9 s on the c extraction. The rc runs shared the machine with two other extraction jobs, so the factor of 1.5 to 2 is an upper figure. The startup bench keeps its 5 minutes.
 
-- Headroom is how far a voltage can move before the current it serves changes by 1 percent. The supply headroom covers the core, the cascode-bias branch and the ITAIL and IPLOAD stacks together. At the slow corner every current holds down to a supply of about 1.4 V, so the wide-swing stacks keep 1.6 V in hand at 3.0 V.
+- Headroom is how far a voltage can move before the current it serves changes by 1 percent. The supply headroom covers the core, the cascode-bias branch and the ITAIL and IPLOAD stacks together. bias_op measures the supply headroom downward from each corner's own supply. At the slow corner every current holds down to a supply of about 1.4 V, so the wide-swing stacks keep 1.6 V in hand at 3.0 V.
+- At -40 C the currents do not hold to 1 percent above the slow corner's 3.0 V, since the start-up stays partly on there (section Circuit). From 3.6 V a current moves by 1 percent within a small part of the own row's 0.5 V, so the headroom definition fails there. No bench of the project sweeps this region. The case was found in a DC sweep of VDD on the extracted bias alone, with the port loads the benches apply, and none of our own runs gives a figure for it.
 - The core is within 2 percent of its running current before VDD reaches 90 percent on the 100 us ramp, so that ramp reads below 0.
 - The slow corner draws 0.72 of typical and the fast corner 1.38. The plan's square-law estimate of 0.57 at the slow corner does not hold, since the core devices sit in moderate inversion at 2.5 uA per unit.
 - The schematic gives each mirror unit two fingers, as the layout draws it, and `signoff sim --schematic` reads the same core current as the extracted netlist to four digits. With single-finger units the schematic read 4.95, 3.72 and 6.63 uA, because the kit models give a narrower finger a different threshold.
@@ -80,7 +82,7 @@ The held case sets start_time_us at every corner, 0.05 to 0.07 us behind the 1 u
 
 ## Own rows
 
-Besides the specification's startup row, the sign-off configuration holds the bias to rows of its own: core current from 3 to 8 uA, the worst output within 3 percent of its ratio, and supply headroom and both compliances of at least 0.5 V.
+Besides the specification's startup row, the sign-off configuration holds the bias to rows of its own: core current from 3 to 8 uA, the worst output within 3 percent of its ratio, and supply headroom and both compliances of at least 0.5 V. The supply headroom row is judged at the three corners alone. It is not met at -40 C and 3.6 V, a crossing outside CI (section Results).
 
 ## Faults
 

@@ -266,7 +266,7 @@ For this integrator the plan's reading gives g = 1 and h = 1 + Cp/Ci = 1.042, an
 
 ## Settling
 
-benches/settling.sp runs the extracted bias, OTA and switch cells in the integration network, now clocked. Each half has its phase-1 gates (PH1D on the input, PH1 from the summing side of Cs to VCM), its phase-2 gates (PH2D on the DAC side, PH2 to the summing node), all switch_tg, and two D-selected DAC cells, switch_refp to REFP and switch_refn to REFN. The B side of a cell, where its dummies sit, faces Cs on the PH1, PH1D and PH2D gates, the summing node on the PH2 gate, and the PH2D gate on the DAC cells. D high gives the INP half REFP and the INN half REFN. The Cs, Ci, wiring and 0.5 pF load capacitors are the cap_cmim of loopgain, and CMFB_OUT is joined to CMFB_IN as in first_integrator. The phases, D and the input come from ideal sources with 1 ns edges, scaled from a clock supply of their own. benches/settling_schedule.py holds the phase table of the plan and writes the sources into benches/settling_stimulus.spice, which `make` rebuilds and signoff holds equal to the committed file.
+benches/settling.sp runs the extracted bias, OTA and switch cells in the integration network, now clocked. Each half has its phase-1 gates (PH1D on the input, PH1 from the summing side of Cs to VCM), its phase-2 gates (PH2D on the DAC side, PH2 to the summing node), all switch_tg, and two D-selected DAC cells, switch_refp to REFP and switch_refn to REFN. The B side of a cell, where its dummies sit, faces Cs on the PH1, PH1D and PH2D gates, the summing node on the PH2 gate, and the PH2D gate on the DAC cells. D high gives REFP to the half of Cs that samples INP, whose summing node is the OTA's INN pin, and REFN to the half that samples INN, so the differential state changes by a1 (Vin - Vdac) with Vdac = +1.5 V. The Cs, Ci, wiring and 0.5 pF load capacitors are the cap_cmim of loopgain, and CMFB_OUT is joined to CMFB_IN as in first_integrator. The phases, D and the input come from ideal sources with 1 ns edges, scaled from a clock supply of their own. benches/settling_schedule.py holds the phase table of the plan and writes the sources into benches/settling_stimulus.spice, which `make` rebuilds and signoff holds equal to the committed file.
 
 - Until 50 ns the deck shorts each Ci and gives each summing node 1 MOhm to VCM, with phase 1 on, so the state starts at zero. Newton still landed on the state with the pair off at fast after extraction, so the deck searches its operating point with `optran`, a pseudo-transient from the hints, which found the running state at every corner (R21). It skips Newton's first iteration and the gmin and source stepping, for the tail fault's sake (section The tail fault). signoff notes that this operating point came from ngspice's transient fallback, and the guards below are what hold it.
 - The start is held to its guards before the transient. The output and summing-node common modes must lie within 0.1 V of VCM, the outputs within 0.1 V of each other, and the OTA's TAIL above 0.3 V. A start that misses them writes its values and runs no transient, and the post script prints the failed step (settle_ns 1000, step_error_pct 100, slew 0), so a dead amplifier fails the row rather than voiding the run (R19). Where ngspice finds no operating point at all, the deck writes a start with the held flag -1 and the post script prints the same failed step without the common-mode offsets.
