@@ -146,7 +146,7 @@ benches/noise.sp runs .noise on the bias block and the OTA, instantiated as in l
 - Each switch is a resistor with noisy=0, set at the operating point to the on-resistance that a replica at its node's level reads with 1 mV across it. The replicas are the extracted switch cells (doc/switches.md), and their readings are in the section Switch noise. The switches' own noise is read apart from the OTA's, in that section.
 - The 1 GOhm across Ci and the 1 MOhm reset path carry noisy=0 too. In the tt schematic run their noise, switched on, moved no point of the density by more than 0.2 percent, since the OTA's gain holds the summing node. The switches as noisy resistors raised the density at 1 MHz from 22.1 to 25.2 nV/rtHz.
 - The deck's output is the differential voltage across the two Cs. When PH2 opens, Cs leaves the summing node with its own charge, so that voltage is what the integrator samples. Below the corner of the switches and Cs it equals the summing node's. The summing node itself had not rolled off at 10 GHz in a scratch run at tt after extraction, where the pair's induced gate noise holds its density. Its integral to 10 GHz read 2.85e-8 V2 with the last point's f S at 4.4 percent of it.
-- The deck runs five .noise sweeps, the OTA's and one for each switch path. At fast alone ngspice goes through dynamic gmin stepping before each sweep, and that corner takes more than twice as long as the others. On the extracted cells of a04bc0e the deck took 118 s at fast alone on an idle core of the 8-core machine (`signoff sim signoff/first_integrator.toml noise --corner fast`) and 44 s and 47 s at tt and slow inside a CI run, so the bench has 5 minutes. With 2 minutes the fast run of that CI was stopped before its last sweep.
+- The deck runs five .noise sweeps, the OTA's and one for each switch path. At fast ngspice went through dynamic gmin stepping before each sweep in some runs and not in others, and the extractions of the bias block and the OTA differed between those runs in the numbering and order of their wire-resistor nodes, with the same set of resistor values. With the stepping the deck took 118 and 119 s alone on an idle core (`signoff sim signoff/first_integrator.toml noise --corner fast`, once on a clean clone of a04bc0e and once on one of 01cce45), without it 59 s in the two-core CI of 01cce45, and the figures agreed to four digits. With 2 minutes the fast run of the 8-core CI of a04bc0e was stopped before its last sweep, so the bench has 5 minutes.
 
 The post script benches/noise_figures.py reads the deck's densities and transfers and prints the figures. It fails on a missing, empty or garbled file, an unparsed line, a density across Cs that has not rolled off by 10 GHz, and an input density that white plus flicker misses by more than 2 percent.
 
